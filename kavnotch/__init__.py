@@ -1,0 +1,1 @@
+"""Measurement and loop code of the kavnotch_sdm modulator."""
