@@ -1,0 +1,46 @@
+* kavnotch_sdm modulator: wake-up, then 128 cycles at +0.25 FS and 128 at -0.25 FS
+* ss_cold timing run (20 cycles, default tolerances): SECONDS_PER_CYCLE s a cycle; 330 cycles here
+.include cells/kavnotch_sdm.spice
+
+.param tclk = {1/29.53125e6}
+.param trelease = {5*tclk}
+.param tstep = {190*tclk}
+.param vdiff = {0.25*vref}
+
+VDD vdd 0 {vdd}
+VSS vss 0 0
+
+* input through the mixer's 1 kOhm a side, steps to -0.25 FS at tstep
+VINP sinp 0 PWL(0 {vcm+vdiff/2} {tstep} {vcm+vdiff/2} {tstep+200p} {vcm-vdiff/2})
+VINN sinn 0 PWL(0 {vcm-vdiff/2} {tstep} {vcm-vdiff/2} {tstep+200p} {vcm+vdiff/2})
+RINP sinp vinp 1k
+RINN sinn vinn 1k
+
+* references
+VREFP srefp 0 {vcm+vref/2}
+VREFN srefn 0 {vcm-vref/2}
+RREFP srefp vrefp 50
+RREFN srefn vrefn 50
+CREFP vrefp 0 100p
+CREFN vrefn 0 100p
+
+* CLK high is phase 1; PD released after five cycles
+VCLK clk 0 PULSE(0 {vdd} {tclk/2} 200p 200p {tclk/2-200p} {tclk})
+VPD pd 0 PWL(0 {vdd} {trelease} {vdd} {trelease+200p} 0)
+
+XDUT vinp vinn vrefp vrefn clk pd dout valid vdd vss kavnotch_sdm
+CDOUT dout 0 50f
+CVALID valid 0 50f
+
+.tran 0.1n {330*tclk}
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(clk) v(pd) v(dout) v(valid) i(vdd) v(xdut.vbn) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
++ v(xdut.xint1.sump) v(xdut.xint1.sumn) v(xdut.xint2.sump) v(xdut.xint2.sumn)
+run
+wrdata modulator.dat v(clk) v(pd) v(dout) v(valid) i(vdd) v(xdut.vbn) v(xdut.v1p) v(xdut.v1n)
++ v(xdut.v2p) v(xdut.v2n) v(xdut.xint1.sump) v(xdut.xint1.sumn) v(xdut.xint2.sump) v(xdut.xint2.sumn)
+.endc
+.end

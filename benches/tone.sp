@@ -1,0 +1,41 @@
+* kavnotch_sdm tone: -6 dBFS at fs/152 (194.28 kHz), 608 cycles after 128 settling cycles
+* ss_cold timing run (20 cycles, default tolerances): SECONDS_PER_CYCLE s a cycle; 800 cycles here
+.include cells/kavnotch_sdm.spice
+
+.param tclk = {1/29.53125e6}
+.param trelease = {5*tclk}
+.param ftone = {29.53125e6/152}
+.param vpeak = {0.5*vref*10**(-6/20)}
+
+VDD vdd 0 {vdd}
+VSS vss 0 0
+
+VINP sinp 0 SIN({vcm} {vpeak/2} {ftone})
+VINN sinn 0 SIN({vcm} {-vpeak/2} {ftone})
+RINP sinp vinp 1k
+RINN sinn vinn 1k
+
+VREFP srefp 0 {vcm+vref/2}
+VREFN srefn 0 {vcm-vref/2}
+RREFP srefp vrefp 50
+RREFN srefn vrefn 50
+CREFP vrefp 0 100p
+CREFN vrefn 0 100p
+
+VCLK clk 0 PULSE(0 {vdd} {tclk/2} 200p 200p {tclk/2-200p} {tclk})
+VPD pd 0 PWL(0 {vdd} {trelease} {vdd} {trelease+200p} 0)
+
+XDUT vinp vinn vrefp vrefn clk pd dout valid vdd vss kavnotch_sdm
+CDOUT dout 0 50f
+CVALID valid 0 50f
+
+.tran 0.1n {800*tclk}
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(clk) v(pd) v(dout) v(valid)
+run
+wrdata tone.dat v(clk) v(pd) v(dout) v(valid)
+.endc
+.end

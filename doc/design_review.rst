@@ -1,0 +1,118 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn. The reviewers worked concrete
+cases through it (headroom, range, stability and start-up at the worst corner, the
+logic's sequences and the CPU time of the longest runs) and reported only faults that
+they could show. A second reading of the plan added cases R1 to R3. The table keeps
+each finding with the fix that the design carries and the test or run that covers it.
+A run named "later" does not exist yet and stands in the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - F1
+     - A plain NMOS switch at VCM = VDD/2 is about 250 kOhm·um at ss_cold because of
+       body effect, so a 10 um switch leaves integrator 1 6% short of its final value
+       at 14 ns.
+     - high
+     - Switches at VCM are driven by the ``booster``, whose phases swing from VCM to
+       VCM + VDD. Bottom plates on OTA outputs use transmission gates sized at ss_cold.
+     - ``settle`` at every corner in CI; ``make settle-cm`` runs ``settle`` at ss_cold
+       with the input common mode 50 mV above and below the reference common mode
+   * - F2
+     - With PD high and CLK held low the SR latch is free and the StrongARM outputs are
+       undefined. One state sits near 0.67 V and draws about 90 uA at ff_hot. With PD
+       only through the synchroniser and CLK stopped, VALID and DOUT are never cleared.
+     - high
+     - The quantizer has a PD port that holds the StrongARM in reset and clears the SR
+       latch. The sequencer clears its flops asynchronously on PD and releases them
+       through two flops.
+     - ``pd`` at every corner (enters PD from operation, then holds CLK); the planted
+       fault that drops the SR-latch clear
+   * - F3
+     - The specified tones are all multiples of fs/152, so on exact bins the product
+       2f1 - f2 shares its bin with the wanted tone's second harmonic and with aliased
+       products, and even the ideal loop reads -52 to -64 dBc.
+     - high
+     - Tones sit on bins within 0.1% of their frequencies, chosen so that no other
+       product up to 15th order lands within 6 bins of 2f1 - f2, on 2^18-point records
+       with a Blackman-Harris window.
+     - later: the model's IM3 tests on synthetic records with a planted product, tones
+       in both orders and a truncated record
+   * - F4
+     - Even on detuned bins one ideal-loop record reads -53 to -76 dBc in the product's
+       bin, because a pattern tone of the 1-bit loop sits 2 bins away.
+     - high
+     - im3_dbc is the product coherent with 2 phi1 - phi2, averaged over 16 fixed-seed
+       records, with the worst single-record bin, the incoherent floor and the ideal
+       loop's figure printed beside it. The limit stays -65 dBc.
+     - later: ``model`` at every corner, with single-tone records giving a product at
+       the floor
+   * - F5
+     - A 1-bit loop sets its own quantizer gain (1.4 at -2 dBFS, 2.0 at -20 dBFS), so
+       out-of-band tones see +11 to +20 dB beyond the notch in the time domain against
+       +8.6 dB in the linear STF.
+     - high
+     - The STF and NTF rows are figures of the linear loop at the design scale. The
+       model prints the effective gain and the time-domain STF beyond the notch at -6,
+       -12 and -20 dBFS.
+     - later: ``stf`` at every corner and the time-domain figures of ``model``
+   * - F6
+     - At 4 to 5 s a cycle an 800-MOS macro would need 80 to 110 minutes for ``tone``.
+     - high
+     - MOS counts are budgeted, each long bench states its tolerance, its seconds per
+       cycle are measured before it is written, and ``tone`` may run the sequencer's RTL
+       through d_cosim.
+     - the 20-cycle ss_cold timing run in the title comments of ``modulator`` and
+       ``tone``; the run time of CI
+   * - F7
+     - The three input paths (Cs1, C22, Cq3) must sample the same instant. A 2 ns lag in
+       one path leaves only 25 dB in the notch.
+     - medium
+     - Constant-Vgs bootstrapped input switches, boosted top-plate switches, and every
+       tracking path under 0.5 ns at ss_cold.
+     - ``bootstrap`` prints the tracking time constant; ``tone`` at tt; later ``stf``
+       and the model's sampling skew
+   * - F8
+     - The first plan let a bootstrapped gate sit VDD above any two terminals, which is
+       not true of gate to bulk while the channel is on, and said nothing of
+       drain-source stress.
+     - medium
+     - No oxide sees more than VDD to channel, source or drain, and no drain-source
+       more than VDD.
+     - ``bootstrap`` at every corner prints the stress margin, held at or above zero by
+       a goal of the configuration
+   * - R1
+     - The ``stf`` bench as planned reads capacitor values into loop equations that
+       already hold the sign of b2. An uncrossed C22 (b2 = +0.1417) turns the notch into
+       +4.5 dB at 1.554 MHz while every planned row still passes.
+     - high
+     - ``stf`` must take the signed coefficients a1, c1, b2 and k1:k2:b3 from a short
+       transistor run with D driven, at each corner, and apply the mismatch draws to
+       them.
+     - later: ``stf`` (the rule stands with its pending rows)
+   * - R2
+     - In phase 2 the bottom plates of C21 and C22 were only shorted across, so nothing
+       held the input common mode of OTA 2 once reset ended. Injected charge builds up
+       on Ci2 (about -2.4 mV a cycle at -1 fC a side).
+     - medium
+     - In phase 2 the shorted bottom plates of C21 and C22 are also tied to VCM through
+       switches on the boosted P2DX.
+     - ``modulator`` prints the input common mode of both OTAs at the end of its run,
+       at every corner
+   * - R3
+     - The bench parameter ``vcm`` sets the common mode of VIN and of VREF together, so
+       running ``settle`` at 0.55 and 0.65 V leaves the OTA input at VCM and tests no
+       headroom.
+     - medium
+     - ``settle`` takes separate input and reference common modes (``vincm``,
+       ``vrefcm``), and the outside-CI run offsets VIN alone by 50 mV either way at
+       ss_cold after 30 cycles.
+     - ``make settle-cm``

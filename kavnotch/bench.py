@@ -1,0 +1,53 @@
+"""Shared steps of the bench post scripts."""
+
+import os
+import sys
+
+import numpy as np
+
+from .measure import RecordError, crossings, sample_bits
+from .records import read_table
+
+CLOCK_HZ = 29.53125e6
+
+
+def run_dir():
+    path = os.environ.get("SIGNOFF_DIR")
+    if not path:
+        raise RecordError("SIGNOFF_DIR is not set")
+    return path
+
+
+def supply():
+    value = os.environ.get("SIGNOFF_VDD")
+    if value is None:
+        raise RecordError("SIGNOFF_VDD is not set")
+    return float(value)
+
+
+def table(name, columns):
+    return read_table(os.path.join(run_dir(), name), columns)
+
+
+def bits_after(t, clk, dout, vdd, t_start, count):
+    """DOUT at the first `count` CLK falls after t_start, when the registered bit is steady."""
+    falls = crossings(t, clk, 0.5 * vdd, -1)
+    falls = falls[falls > t_start]
+    if falls.size < count:
+        raise RecordError(f"only {falls.size} clock cycles after {t_start:.4g} s, {count} needed")
+    return sample_bits(t, dout, falls[:count], vdd), falls[:count]
+
+
+def report(figures):
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            raise RecordError(f"{name} is not finite")
+        print(f"{name} = {value:.6g}")
+
+
+def main(measure):
+    try:
+        report(measure())
+    except RecordError as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
