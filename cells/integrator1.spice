@@ -1,0 +1,106 @@
+* kavnotch_sdm integrator 1
+
+.subckt integrator1 VINP VINN GATEP GATEN VREFP VREFN OUTP OUTN P1X P2X P1D P1DB P2D P2DB D DB RST PD VBN VBNC VBP VBPC VCM VDD VSS
+
+* Cs1, shared by input and DAC, 4 units of 50 fF a side
+XCSP1 TOPP BOTP cap_cmim w=5.72u l=5.72u
+XCSP2 TOPP BOTP cap_cmim w=5.72u l=5.72u
+XCSP3 TOPP BOTP cap_cmim w=5.72u l=5.72u
+XCSP4 TOPP BOTP cap_cmim w=5.72u l=5.72u
+XCSN1 TOPN BOTN cap_cmim w=5.72u l=5.72u
+XCSN2 TOPN BOTN cap_cmim w=5.72u l=5.72u
+XCSN3 TOPN BOTN cap_cmim w=5.72u l=5.72u
+XCSN4 TOPN BOTN cap_cmim w=5.72u l=5.72u
+
+* Ci1, 20 units of 50 fF a side
+XCIP1 SUMN OUTP cap_cmim w=5.72u l=5.72u
+XCIP2 SUMN OUTP cap_cmim w=5.72u l=5.72u
+XCIP3 SUMN OUTP cap_cmim w=5.72u l=5.72u
+XCIP4 SUMN OUTP cap_cmim w=5.72u l=5.72u
+XCIP5 SUMN OUTP cap_cmim w=5.72u l=5.72u
+XCIP6 SUMN OUTP cap_cmim w=5.72u l=5.72u
+XCIP7 SUMN OUTP cap_cmim w=5.72u l=5.72u
+XCIP8 SUMN OUTP cap_cmim w=5.72u l=5.72u
+XCIP9 SUMN OUTP cap_cmim w=5.72u l=5.72u
+XCIP10 SUMN OUTP cap_cmim w=5.72u l=5.72u
+XCIP11 SUMN OUTP cap_cmim w=5.72u l=5.72u
+XCIP12 SUMN OUTP cap_cmim w=5.72u l=5.72u
+XCIP13 SUMN OUTP cap_cmim w=5.72u l=5.72u
+XCIP14 SUMN OUTP cap_cmim w=5.72u l=5.72u
+XCIP15 SUMN OUTP cap_cmim w=5.72u l=5.72u
+XCIP16 SUMN OUTP cap_cmim w=5.72u l=5.72u
+XCIP17 SUMN OUTP cap_cmim w=5.72u l=5.72u
+XCIP18 SUMN OUTP cap_cmim w=5.72u l=5.72u
+XCIP19 SUMN OUTP cap_cmim w=5.72u l=5.72u
+XCIP20 SUMN OUTP cap_cmim w=5.72u l=5.72u
+XCIN1 SUMP OUTN cap_cmim w=5.72u l=5.72u
+XCIN2 SUMP OUTN cap_cmim w=5.72u l=5.72u
+XCIN3 SUMP OUTN cap_cmim w=5.72u l=5.72u
+XCIN4 SUMP OUTN cap_cmim w=5.72u l=5.72u
+XCIN5 SUMP OUTN cap_cmim w=5.72u l=5.72u
+XCIN6 SUMP OUTN cap_cmim w=5.72u l=5.72u
+XCIN7 SUMP OUTN cap_cmim w=5.72u l=5.72u
+XCIN8 SUMP OUTN cap_cmim w=5.72u l=5.72u
+XCIN9 SUMP OUTN cap_cmim w=5.72u l=5.72u
+XCIN10 SUMP OUTN cap_cmim w=5.72u l=5.72u
+XCIN11 SUMP OUTN cap_cmim w=5.72u l=5.72u
+XCIN12 SUMP OUTN cap_cmim w=5.72u l=5.72u
+XCIN13 SUMP OUTN cap_cmim w=5.72u l=5.72u
+XCIN14 SUMP OUTN cap_cmim w=5.72u l=5.72u
+XCIN15 SUMP OUTN cap_cmim w=5.72u l=5.72u
+XCIN16 SUMP OUTN cap_cmim w=5.72u l=5.72u
+XCIN17 SUMP OUTN cap_cmim w=5.72u l=5.72u
+XCIN18 SUMP OUTN cap_cmim w=5.72u l=5.72u
+XCIN19 SUMP OUTN cap_cmim w=5.72u l=5.72u
+XCIN20 SUMP OUTN cap_cmim w=5.72u l=5.72u
+
+* input sampling on the bootstrapped gates
+XMIP BOTP GATEP VINP VSS sg13_lv_nmos w=10u l=0.13u ng=2 ad=2.9p as=2.9p pd=20.58u ps=20.58u ; constant Vgs, about 0.1 kOhm
+XMIN BOTN GATEN VINN VSS sg13_lv_nmos w=10u l=0.13u ng=2 ad=2.9p as=2.9p pd=20.58u ps=20.58u
+
+* top plates, VCM in phase 1 and summing node in phase 2
+XMTP1 TOPP P1X VCM VSS sg13_lv_nmos w=5u l=0.13u ad=1.45p as=1.45p pd=10.58u ps=10.58u ; boosted, about 0.3 kOhm
+XMTN1 TOPN P1X VCM VSS sg13_lv_nmos w=5u l=0.13u ad=1.45p as=1.45p pd=10.58u ps=10.58u
+XMTP2 TOPP P2X SUMN VSS sg13_lv_nmos w=10u l=0.13u ng=2 ad=2.9p as=2.9p pd=20.58u ps=20.58u ; boosted, in the settling loop
+XMTN2 TOPN P2X SUMP VSS sg13_lv_nmos w=10u l=0.13u ng=2 ad=2.9p as=2.9p pd=20.58u ps=20.58u
+
+* DAC, phase switch next to Cs1 and decision switch next to the reference
+* With D high the positive plate goes to VREFP and the negative one to VREFN.
+XMDP1 BOTP P2D XNP VSS sg13_lv_nmos w=10u l=0.13u ng=2 ad=2.9p as=2.9p pd=20.58u ps=20.58u ; two in series, about 0.5 kOhm at VREFN
+XMDP2 XNP DB VREFN VSS sg13_lv_nmos w=10u l=0.13u ng=2 ad=2.9p as=2.9p pd=20.58u ps=20.58u
+XMDP3 BOTP P2DB XPP VDD sg13_lv_pmos w=20u l=0.13u ng=4 ad=5.8p as=5.8p pd=40.58u ps=40.58u ; twice the NMOS width for the same resistance
+XMDP4 XPP DB VREFP VDD sg13_lv_pmos w=20u l=0.13u ng=4 ad=5.8p as=5.8p pd=40.58u ps=40.58u
+XMDN1 BOTN P2D XNN VSS sg13_lv_nmos w=10u l=0.13u ng=2 ad=2.9p as=2.9p pd=20.58u ps=20.58u
+XMDN2 XNN D VREFN VSS sg13_lv_nmos w=10u l=0.13u ng=2 ad=2.9p as=2.9p pd=20.58u ps=20.58u
+XMDN3 BOTN P2DB XPN VDD sg13_lv_pmos w=20u l=0.13u ng=4 ad=5.8p as=5.8p pd=40.58u ps=40.58u
+XMDN4 XPN D VREFP VDD sg13_lv_pmos w=20u l=0.13u ng=4 ad=5.8p as=5.8p pd=40.58u ps=40.58u
+
+* reset and power-down
+* Ci is reset for 48 cycles, so a plain NMOS on the logic-level RST is enough
+* even though it is nearly off at VCM in ss_cold (about 100 kOhm, tau 0.1 us).
+XMZP SUMN RST OUTP VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XMZN SUMP RST OUTN VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XMQP OUTP PD VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u ; hold outputs and CMC low in power-down
+XMQN OUTN PD VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMQC CMC PD VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+
+* switched-capacitor common-mode feedback
+XCC1 OUTP CMC cap_cmim w=5.72u l=5.72u ; 50 fF, against about 0.15 pF of sink gates
+XCC2 OUTN CMC cap_cmim w=5.72u l=5.72u
+XCR1 RTP RBP cap_cmim w=5.72u l=5.72u ; 50 fF, CMC settles within about 10 cycles
+XCR2 RTN RBN cap_cmim w=5.72u l=5.72u
+XMRP1 RTP P1D OUTP VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u ; CMFB, speed irrelevant
+XMRP2 RTP P1DB OUTP VDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMRP3 RBP P1D CMC VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMRP4 RTP P2X VCM VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMRP5 RBP P2D VBN VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMRN1 RTN P1D OUTN VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMRN2 RTN P1DB OUTN VDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMRN3 RBN P1D CMC VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMRN4 RTN P2X VCM VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMRN5 RBN P2D VBN VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+
+* amplifier
+XOTA SUMP SUMN OUTP OUTN CMC VBN VBNC VBP VBPC VDD VSS ota1
+
+.ends integrator1

@@ -1,0 +1,28 @@
+* kavnotch_sdm integrator 1 amplifier: folded cascode, NMOS input
+
+.subckt ota1 INP INN OUTP OUTN CMC VBN VBNC VBP VBPC VDD VSS
+
+* input pair, 40 uA a side
+XM1 FOLDN INP TAIL VSS sg13_lv_nmos w=40u l=0.5u ng=8 ad=11.6p as=11.6p pd=80.58u ps=80.58u ; weak inversion for gm, small area keeps the summing node light
+XM2 FOLDP INN TAIL VSS sg13_lv_nmos w=40u l=0.5u ng=8 ad=11.6p as=11.6p pd=80.58u ps=80.58u ; as XM1
+XM3 TAIL VBN VSS VSS sg13_lv_nmos w=80u l=1u ng=16 ad=23.2p as=23.2p pd=160.6u ps=160.6u ; 8 x the bias diode, 80 uA
+
+* PMOS sources and cascodes
+* Each cascode carries half the tail current so that both outputs slew at the
+* same rate. A smaller share buys gain but starves one output while slewing.
+XM4 FOLDP VBP VDD VDD sg13_lv_pmos w=80u l=1u ng=16 ad=23.2p as=23.2p pd=160.6u ps=160.6u ; 80 uA, L = 1 um for output resistance
+XM5 FOLDN VBP VDD VDD sg13_lv_pmos w=80u l=1u ng=16 ad=23.2p as=23.2p pd=160.6u ps=160.6u ; as XM4
+XM6 OUTP VBPC FOLDP VDD sg13_lv_pmos w=40u l=0.7u ng=8 ad=11.6p as=11.6p pd=80.58u ps=80.58u ; density of the bias diode, L traded against the fold pole
+XM7 OUTN VBPC FOLDN VDD sg13_lv_pmos w=40u l=0.7u ng=8 ad=11.6p as=11.6p pd=80.58u ps=80.58u ; as XM6
+
+* NMOS cascodes and sinks
+XM8 OUTP VBNC SINKP VSS sg13_lv_nmos w=40u l=0.7u ng=8 ad=11.6p as=11.6p pd=80.58u ps=80.58u ; density of the bias diode
+XM9 OUTN VBNC SINKN VSS sg13_lv_nmos w=40u l=0.7u ng=8 ad=11.6p as=11.6p pd=80.58u ps=80.58u ; as XM8
+* CMC steers a quarter of each sink, which keeps its gate load small for the
+* switched-capacitor feedback.
+XM10 SINKP CMC VSS VSS sg13_lv_nmos w=10u l=1u ng=2 ad=2.9p as=2.9p pd=20.58u ps=20.58u ; 10 uA with CMC at VBN
+XM11 SINKN CMC VSS VSS sg13_lv_nmos w=10u l=1u ng=2 ad=2.9p as=2.9p pd=20.58u ps=20.58u ; as XM10
+XM12 SINKP VBN VSS VSS sg13_lv_nmos w=30u l=1u ng=6 ad=8.7p as=8.7p pd=60.58u ps=60.58u ; fixed 30 uA
+XM13 SINKN VBN VSS VSS sg13_lv_nmos w=30u l=1u ng=6 ad=8.7p as=8.7p pd=60.58u ps=60.58u ; as XM12
+
+.ends ota1

@@ -1,0 +1,28 @@
+* kavnotch_sdm integrator 2 amplifier: folded cascode, NMOS input
+
+.subckt ota2 INP INN OUTP OUTN CMC VBN VBNC VBP VBPC VDD VSS
+
+* input pair, 20 uA a side
+XM1 FOLDN INP TAIL VSS sg13_lv_nmos w=20u l=0.5u ng=4 ad=5.8p as=5.8p pd=40.58u ps=40.58u ; weak inversion for gm, small area keeps the summing node light
+XM2 FOLDP INN TAIL VSS sg13_lv_nmos w=20u l=0.5u ng=4 ad=5.8p as=5.8p pd=40.58u ps=40.58u ; as XM1
+XM3 TAIL VBN VSS VSS sg13_lv_nmos w=40u l=1u ng=8 ad=11.6p as=11.6p pd=80.58u ps=80.58u ; 4 x the bias diode, 40 uA
+
+* PMOS sources and cascodes
+* Each cascode carries half the tail current so that both outputs slew at the
+* same rate. A smaller share buys gain but starves one output while slewing.
+XM4 FOLDP VBP VDD VDD sg13_lv_pmos w=40u l=1u ng=8 ad=11.6p as=11.6p pd=80.58u ps=80.58u ; 40 uA, L = 1 um for output resistance
+XM5 FOLDN VBP VDD VDD sg13_lv_pmos w=40u l=1u ng=8 ad=11.6p as=11.6p pd=80.58u ps=80.58u ; as XM4
+XM6 OUTP VBPC FOLDP VDD sg13_lv_pmos w=20u l=0.7u ng=4 ad=5.8p as=5.8p pd=40.58u ps=40.58u ; density of the bias diode, L traded against the fold pole
+XM7 OUTN VBPC FOLDN VDD sg13_lv_pmos w=20u l=0.7u ng=4 ad=5.8p as=5.8p pd=40.58u ps=40.58u ; as XM6
+
+* NMOS cascodes and sinks
+XM8 OUTP VBNC SINKP VSS sg13_lv_nmos w=20u l=0.7u ng=4 ad=5.8p as=5.8p pd=40.58u ps=40.58u ; density of the bias diode
+XM9 OUTN VBNC SINKN VSS sg13_lv_nmos w=20u l=0.7u ng=4 ad=5.8p as=5.8p pd=40.58u ps=40.58u ; as XM8
+* CMC steers a quarter of each sink, which keeps its gate load small for the
+* switched-capacitor feedback.
+XM10 SINKP CMC VSS VSS sg13_lv_nmos w=5u l=1u ad=1.45p as=1.45p pd=10.58u ps=10.58u ; 5 uA with CMC at VBN
+XM11 SINKN CMC VSS VSS sg13_lv_nmos w=5u l=1u ad=1.45p as=1.45p pd=10.58u ps=10.58u ; as XM10
+XM12 SINKP VBN VSS VSS sg13_lv_nmos w=15u l=1u ng=3 ad=4.35p as=4.35p pd=30.58u ps=30.58u ; fixed 15 uA
+XM13 SINKN VBN VSS VSS sg13_lv_nmos w=15u l=1u ng=3 ad=4.35p as=4.35p pd=30.58u ps=30.58u ; as XM12
+
+.ends ota2
