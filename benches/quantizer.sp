@@ -1,5 +1,5 @@
 quantizer decision time, polarity and power-down
-* Thirteen clock cycles, default trapezoidal method and tolerances. Input steps of ±10, ±1 and ±300 mV, then PD.
+* Thirteen clock cycles, default trapezoidal method and tolerances. Inputs of 10, 1 and 300 mV of either sign, then PD.
 
 .param tclk=33.8624n thalf={tclk/2} edge=150p
 .param tmid={thalf+8n}
