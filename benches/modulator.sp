@@ -32,7 +32,7 @@ XDUT vinp vinn vrefp vrefn clk pd dout valid vdd vss kavnotch_sdm
 CDOUT dout 0 50f
 CVALID valid 0 50f
 
-.tran 0.1n {330*tclk}
+.tran 0.5n {330*tclk}
 
 .control
 set wr_singlescale

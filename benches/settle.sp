@@ -1,0 +1,66 @@
+* integrator 1 settling: one full-scale packet after 32 cycles of operation, loaded by its next stages
+.param tclk = {1/29.53125e6}
+.param trelease = {2*tclk}
+.param treset = {8*tclk}
+.param tstep = {40.5*tclk}
+
+* Separate common modes of the input and the references, both at vcm by default.
+* The outside-CI run moves the input alone by 50 mV either way.
+.param vinoffset = 0
+.param vincm = {vcm+vinoffset}
+.param vrefcm = {vcm}
+
+VDD vdd 0 {vdd}
+VSS vss 0 0
+
+* input at zero until the step cycle, then +0.5 V differential (u = +1)
+VINP sinp 0 PWL(0 {vincm} {tstep} {vincm} {tstep+200p} {vincm+0.25})
+VINN sinn 0 PWL(0 {vincm} {tstep} {vincm} {tstep+200p} {vincm-0.25})
+RINP sinp vinp 1k
+RINN sinn vinn 1k
+
+VREFP srefp 0 {vrefcm+vref/2}
+VREFN srefn 0 {vrefcm-vref/2}
+RREFP srefp vrefp 50
+RREFN srefn vrefn 50
+CREFP vrefp 0 100p
+CREFN vrefn 0 100p
+
+* 41 clock pulses; the last phase 2 then runs four times its length for the final value
+VCLK clk 0 PULSE(0 {vdd} {tclk/2} 200p 200p {tclk/2-200p} {tclk} 41)
+VPD pd 0 PWL(0 {vdd} {trelease} {vdd} {trelease+200p} 0)
+VRST rst 0 PWL(0 {vdd} {treset} {vdd} {treset+200p} 0)
+
+* D toggles 2 ns into each phase 1 and is low in the step cycle (DAC at -0.5 V)
+VD d 0 PULSE(0 {vdd} {tclk/2+2n} 200p 200p {tclk-200p} {2*tclk} 20)
+VDB db 0 PULSE({vdd} 0 {tclk/2+2n} 200p 200p {tclk-200p} {2*tclk} 20)
+
+* the analog core of the macro, with its wire loads on the nets that integrator 1 drives
+XCLK clk pd p1 p1b p1d p1db p2 p2b p2d p2db strobe vdd vss clockgen
+XBOOST p1 p1b p2 p2b p2d p2db vcm pd p1x p2x p2dx vdd vss booster
+XBOOTP vinp p1d p1db pd gatep vdd vss bootstrap
+XBOOTN vinn p1d p1db pd gaten vdd vss bootstrap
+XBIAS pd vbn vbnc vbp vbpc vcm vdd vss bias
+XINT1 vinp vinn gatep gaten vrefp vrefn v1p v1n p1x p2x p1d p1db p2d p2db d db rst pd
++ vbn vbnc vbp vbpc vcm vdd vss integrator1
+XINT2 v1p v1n vinp vinn gatep gaten v2p v2n p1x p2x p2dx p1d p1db p2d p2db rst pd
++ vbn vbnc vbp vbpc vcm vdd vss integrator2
+XQ v1p v1n v2p v2n vinp vinn gatep gaten strobe p1d p1db p2d p2db p2dx pd dq dqb vcm vdd vss
++ quantizer
+XW1 v1p vss cparasitic c=20f
+XW2 v1n vss cparasitic c=20f
+XW3 p2x vss cparasitic c=40f
+XW4 p1x vss cparasitic c=40f
+XW5 dq vss cparasitic c=25f
+XW6 dqb vss cparasitic c=20f
+
+.tran 0.5n {43*tclk}
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(clk) v(p2) v(v1p) v(v1n) v(xint1.sump) v(xint1.sumn)
+run
+wrdata settle.dat v(clk) v(p2) v(v1p) v(v1n) v(xint1.sump) v(xint1.sumn)
+.endc
+.end

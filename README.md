@@ -1,0 +1,87 @@
+# kavnotch_sdm
+
+kavnotch_sdm is a second-order discrete-time delta-sigma modulator hard macro on IHP
+SG13G2 for the baseband of a one-segment mobile TV receiver. It runs at 29.53125 MHz
+with a 1-bit quantizer and OSR 38 (band 388.5 kHz). Feedforward paths from the input into
+both integrators and the quantizer put a zero pair in the signal transfer function at
+fs/19 = 1.554 MHz, so a narrowband interferer within ±2% of that frequency is suppressed
+before decimation. The technique follows "ΣΔ-Modulator with High Nearby Interferers
+Suppression by Transmission Zeroes" (Moue and Matsuzawa, sections 3 and 4).
+
+The macro is first built at transistor level and works at the typical corner. Corners,
+mismatch, the model, the layout of integrator 1 and the logic flow follow.
+
+## Block diagram
+
+```
+              VREFP VREFN
+                 |    |
+ VINP --+--[bootstrap]--+                          +------------------+
+ VINN --+--[bootstrap]--+-> GATEP/GATEN            |                  |
+        |               |                          |                  v
+        +-----> [integrator1: Cs1, Ci1, ota1] --V1--+--> [integrator2: C21, C22, Ci2, ota2] --V2--+
+        |          ^ DAC (D)                        |          ^ b2, crossed                     |
+        |          |                                v                                           v
+        +--------------------------------------> [quantizer: Cq1 V1 + Cq2 V2 + Cq3 VIN, StrongARM] --> D
+                   |                                                                            |
+                   +----------------------------------------------------------------------------+
+ CLK --> [clockgen] --> P1 P2 P1D P2D STROBE --> [booster] --> P1X P2X P2DX (VCM + VDD)
+ PD  --> [bias: beta multiplier, VCM divider]
+ CLK, PD, D --> [sequencer] --> RST (integrator reset), DOUT, VALID
+```
+
+| cell | function | MOS |
+|---|---|---|
+| `integrator1`, `ota1` | folded-cascode OTA with SC CMFB, shared Cs1 for input and DAC, reset | 42 |
+| `integrator2`, `ota2` | the same at half current, crossed feedforward branch C22 | 46 |
+| `quantizer` | passive sum of Cq1, Cq2, Cq3, StrongARM latch, output latch, PD clear | 53 |
+| `bootstrap` (two) | constant-Vgs gate for the input switches of one pin | 2 × 13 |
+| `booster` | phases boosted to VCM + VDD for the switches at VCM | 15 |
+| `clockgen` | non-overlapping and delayed phases, latch strobe | 48 |
+| `bias` | beta multiplier on rppd with start-up, power-down, VCM divider | 21 |
+| `sequencer` | SystemVerilog, synthesised by Yosys to sg13g2_stdcell | 370 |
+| `kavnotch_sdm` | top level with estimated wire loads | |
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| VINP, VINN | in | differential input, ±0.5 V full scale around 0.6 V |
+| VREFP, VREFN | in | references, 0.5 V differential |
+| CLK | in | 29.53125 MHz, high is phase 1 |
+| PD | in | power-down, high asserted, acts at once |
+| DOUT | out | bit stream, registered on the CLK rise |
+| VALID | out | high once the bias and both integrators have settled after PD release |
+| VDD, VSS | supply | 1.08 to 1.32 V |
+
+## Results
+
+RESULTS_TABLE
+
+## Set-up
+
+The project needs `signoff`, the sign-off command installed on the design machines,
+with ngspice 45, Yosys (with read_slang), Icarus Verilog and the IHP SG13G2 kit under
+`$PDK_ROOT`. Python 3.11 needs numpy, scipy, matplotlib and pytest.
+
+    make          # builds the sequencer's netlist from its RTL
+    make check    # runs the Python tests, then signoff run signoff/kavnotch.toml
+
+Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN means
+that every failing item stands in `signoff/pending`, which CI prints.
+
+`make settle-cm` runs the `settle` bench at ss_cold with the input common mode 50 mV
+above and below the references' common mode. It is not part of CI.
+
+## Layout of the project
+
+| path | contents |
+|---|---|
+| `cells/` | one hand-written SPICE subcircuit a block, and the top level |
+| `rtl/` | the sequencer |
+| `benches/` | ngspice decks and their post scripts |
+| `kavnotch/` | measurement code (sinc2, SNDR, edges, supply power) and the ideal loop |
+| `scripts/` | Yosys script and the netlist converter |
+| `signoff/` | the configuration, its locked limits and the pending list |
+| `tests/` | Python tests, their cases, and planted faults |
+| `doc/` | design review and design failures |
