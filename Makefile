@@ -37,5 +37,9 @@ test:
 signoff: all
 	signoff run $(CONFIG)
 
+# Integrator 1 with the input common mode 50 mV either side of the references' (outside CI)
+settle-cm: all
+	signoff sim $(CONFIG) settle --corner ss_cold --at vinoffset=-0.05,0.05
+
 clean:
 	rm -rf build

@@ -1,6 +1,7 @@
 * kavnotch_sdm modulator: wake-up, then 128 cycles at +0.25 FS and 128 at -0.25 FS
-* ss_cold timing run (20 cycles, default tolerances): SECONDS_PER_CYCLE s a cycle; 330 cycles here
+* 20-cycle ss_cold timing run: about 4.0 s a cycle at default tolerances; 330 cycles here
 .include cells/kavnotch_sdm.spice
+.include build/sequencer/sequencer.spice
 
 .param tclk = {1/29.53125e6}
 .param trelease = {5*tclk}
@@ -38,9 +39,10 @@ CVALID valid 0 50f
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(pd) v(dout) v(valid) i(vdd) v(xdut.vbn) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
-+ v(xdut.xint1.sump) v(xdut.xint1.sumn) v(xdut.xint2.sump) v(xdut.xint2.sumn)
++ v(xdut.xint1.sump) v(xdut.xint1.sumn) v(xdut.xint2.sump) v(xdut.xint2.sumn) v(xdut.vcm)
 run
 wrdata modulator.dat v(clk) v(pd) v(dout) v(valid) i(vdd) v(xdut.vbn) v(xdut.v1p) v(xdut.v1n)
 + v(xdut.v2p) v(xdut.v2n) v(xdut.xint1.sump) v(xdut.xint1.sumn) v(xdut.xint2.sump) v(xdut.xint2.sumn)
++ v(xdut.vcm)
 .endc
 .end

@@ -37,7 +37,7 @@ def measure():
     names = ["time", "v(clk)", "v(pd)", "v(dout)", "v(valid)", "i(vdd)", "v(xdut.vbn)",
              "v(xdut.v1p)", "v(xdut.v1n)", "v(xdut.v2p)", "v(xdut.v2n)",
              "v(xdut.xint1.sump)", "v(xdut.xint1.sumn)", "v(xdut.xint2.sump)",
-             "v(xdut.xint2.sumn)"]
+             "v(xdut.xint2.sumn)", "v(xdut.vcm)"]
     w = table("modulator.dat", names)
     t = w["time"]
     period = 1.0 / CLOCK_HZ
@@ -72,10 +72,12 @@ def measure():
 
     power = mean_power(t, -w["i(vdd)"], vdd, falls[0], falls[0] + WINDOW * period)
 
-    # input common mode of both OTAs over the last 16 cycles
+    # input common mode of both OTAs against VCM over the last 16 cycles
     last = crossings(t, w["v(clk)"], 0.5 * vdd, +1)[-16:]
-    cm_in1 = 0.5 * (np.interp(last, t, w["v(xdut.xint1.sump)"]) + np.interp(last, t, w["v(xdut.xint1.sumn)"]))
-    cm_in2 = 0.5 * (np.interp(last, t, w["v(xdut.xint2.sump)"]) + np.interp(last, t, w["v(xdut.xint2.sumn)"]))
+    at_end = lambda name: np.interp(last, t, w[name])
+    vcm = at_end("v(xdut.vcm)")
+    cm_in1 = 0.5 * (at_end("v(xdut.xint1.sump)") + at_end("v(xdut.xint1.sumn)"))
+    cm_in2 = 0.5 * (at_end("v(xdut.xint2.sump)") + at_end("v(xdut.xint2.sumn)"))
 
     return {
         "t_valid_us": t_valid * 1e6,
@@ -87,8 +89,11 @@ def measure():
         "sinc2_minus_fs": minus,
         "dc_error_pct_fs": 100.0 * error,
         "p_active_mw": power * 1e3,
+        "vcm_v": vcm.mean(),
         "ota1_input_cm_v": cm_in1.mean(),
         "ota2_input_cm_v": cm_in2.mean(),
+        "ota1_input_cm_offset_v": (cm_in1 - vcm).mean(),
+        "ota2_input_cm_offset_v": (cm_in2 - vcm).mean(),
         "int1_output_cm_v": cm1[tail].mean(),
         "int2_output_cm_v": cm2[tail].mean(),
     }

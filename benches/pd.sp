@@ -1,5 +1,6 @@
 * kavnotch_sdm power-down: PD asserted while converting, then CLK held low for 1 us
 .include cells/kavnotch_sdm.spice
+.include build/sequencer/sequencer.spice
 
 .param tclk = {1/29.53125e6}
 .param trelease = {3*tclk}

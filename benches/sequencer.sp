@@ -1,6 +1,7 @@
 sequencer wake-up count, output gating and power-down
 * 80 clock cycles, default trapezoidal method and tolerances.
 * PD is released between clock edges at 3.3 cycles and asserted again at 77.3 cycles.
+.include build/sequencer/sequencer.spice
 
 .param tclk=33.8624n edge=200p
 

@@ -1,11 +1,13 @@
 * kavnotch_sdm tone: -6 dBFS at fs/152 (194.28 kHz), 608 cycles after 128 settling cycles
-* ss_cold timing run (20 cycles, default tolerances): SECONDS_PER_CYCLE s a cycle; 800 cycles here
+* The sequencer runs as RTL through d_cosim behind kit output buffers, which cuts the run to about
+* 1.6 s a cycle in a 20-cycle ss_cold timing run (4.0 s with its transistor netlist); 800 cycles here.
 .include cells/kavnotch_sdm.spice
+.include cells/sequencer_cosim.spice
 
 .param tclk = {1/29.53125e6}
 .param trelease = {5*tclk}
 .param ftone = {29.53125e6/152}
-.param vpeak = {0.5*vref*10**(-6/20)}
+.param vpeak = {vref*10**(-6/20)}
 
 VDD vdd 0 {vdd}
 VSS vss 0 0
@@ -32,6 +34,7 @@ CVALID valid 0 50f
 .tran 0.5n {800*tclk}
 
 .control
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(pd) v(dout) v(valid)

@@ -1,7 +1,6 @@
-* sequencer with its RTL co-simulated in Icarus (make cosim), for long benches only
-* signoff replaces this definition with the transistor netlist under any configuration that lists
-* sequencer as a [[cell]]. Any A device also makes ngspice cut trtol to 1, so a bench that wants
-* its usual time steps runs "set xtrtol=7" before its analysis.
+* sequencer with its RTL co-simulated in Icarus (make cosim), for the tone bench only
+* Any A device makes ngspice cut trtol to 1, so a bench that wants its usual time steps runs
+* "set xtrtol=7" before its analysis. Only one d_cosim instance can run in a deck.
 
 .subckt sequencer CLK PD D RST DOUT VALID VDD VSS
 

@@ -105,8 +105,11 @@ A run named "later" does not exist yet and stands in the pending list.
      - medium
      - In phase 2 the shorted bottom plates of C21 and C22 are also tied to VCM through
        switches on the boosted P2DX.
-     - ``modulator`` prints the input common mode of both OTAs at the end of its run,
-       at every corner
+     - ``modulator`` prints the input common mode of both OTAs against VCM at the end
+       of its run, at every corner, held within 0.1 V by goals of the configuration.
+       Without the ties, integrator 2 in the ``settle`` set-up lost 108 mV of input
+       common mode over 70 cycles at ss_cold (0.475 to 0.367 V), and held 0.52 V with
+       them (an 80-cycle copy of ``settle`` run outside CI)
    * - R3
      - The bench parameter ``vcm`` sets the common mode of VIN and of VREF together, so
        running ``settle`` at 0.55 and 0.65 V leaves the OTA input at VCM and tests no
@@ -115,4 +118,5 @@ A run named "later" does not exist yet and stands in the pending list.
      - ``settle`` takes separate input and reference common modes (``vincm``,
        ``vrefcm``), and the outside-CI run offsets VIN alone by 50 mV either way at
        ss_cold after 30 cycles.
-     - ``make settle-cm``
+     - ``make settle-cm``: at ss_cold the OTA 1 input sits at 0.597 and 0.503 V and
+       integrator 1 settles in 11.3 and 12.0 ns

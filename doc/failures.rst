@@ -52,25 +52,35 @@ The booster's operating point fails at ss_cold
    The boosted nodes connect only through off clamps, so a transient operating point
    leaves them near 0 V. Every bench starts with PD high.
 
-The bootstrap's turn-on kick overstressed its devices
-   The kick charged GATE while the bottom plate floated, pulling it to -0.33 V and
-   putting 1.48 V across the kick device. That device was removed, and GATE is
-   precharged through the cascode.
+The first bootstrap overstressed its devices at turn-on
+   Its kick charged GATE while the bottom plate floated, pulling it to -0.33 V with
+   1.48 V across the kick device. The kick device was removed and GATE was precharged
+   through the cascode instead.
 
-The bootstrap cascode saw 1.38 V at turn-off
-   Its source fell before the capacitor came down. It now falls two stages after P1D,
-   and the bottom plate is pulled down first.
+The first bootstrap locked at ss_cold
+   Its internal node N stayed low and the top plate stuck at 0.57 V. A device that
+   lifts N from VDD in phase 2 cured it, but that device then saw 1.38 V at turn-on.
 
-A NOR stack node rose to 1.37 V at PD entry
-   Channel charge from a PMOS turning off. The stack was removed.
+The first bootstrap released its switches late
+   While GATE was high, the device holding N on the bottom plate kept the gate switch
+   on, so the cascode had to pull down the top plate and GATE together. GATE fell 0.3
+   to 0.57 ns after P1D, after the boosted P2X had joined Cs1 to the summing node, and
+   the input pin sagged by 0.15 V. Four variants of that circuit (the lift device
+   driven from P1DB or as a diode, a kick capacitor, a third hold inverter) traded one
+   overstress or lock for another. The bootstrap was redrawn as the classic
+   constant-Vgs driver with its pull-down started from P1DB, which releases GATE 0.1 to
+   0.3 ns before P2X rises.
 
-The bootstrap locked at ss_cold
-   Its internal node N stayed low and TOP stuck at 0.57 V. A device now lifts N from
-   VDD in phase 2.
+The bootstrap still exceeds VDD for tens of picoseconds (open)
+   At turn-on GATE is charged through the bottom plate's small capacitance to ground,
+   because the boot capacitor is in series, so the bottom plate and N dip to -0.26 V at
+   ss_cold. At turn-off the lower device of the pull-down stack drops before GATE has
+   come down to VDD. Three designs were tried, and the stress margin stays at
+   -0.2 to -0.29 V.
 
-The bootstrap still exceeds VDD at turn-on (open)
-   At phase-1 turn-on the capacitor charges GATE before the bottom plate has risen, so
-   the device added against the lock above sees 1.38 V for about 50 ps.
+The booster's low level starts at 0.29 V at ss_cold (open)
+   Its 1 um clamps are slow to bring the boosted nodes up to VCM after power-down, so
+   the first cycles run with a low P2X.
 
 Quantizer
 ---------
@@ -93,8 +103,25 @@ Decisions took 1.45 ns at ss_cold
 Comparator offset is about 10 mV sigma against 5 mV (open)
    The small latch devices, kept small for speed, add to the 3.2 mV of the input pair.
 
+Sequencer
+---------
+
+The first counter took 472 MOS
+   A 6-bit binary counter. A 6-bit LFSR counts the 48 cycles with 370 MOS.
+
+The co-simulated RTL never advanced
+   The RTL has no timescale, so Icarus took 1 s units and d_cosim moved it by zero
+   ticks. The make rule gives Icarus a command file with 1 ps.
+
+The co-simulated RST stayed low for 17 ns
+   Icarus starts the RTL's always blocks after time zero, so a PD high from the start
+   went unseen. The RTL's PD is held low for the first 10 ps to give it an edge.
+
 Simulation
 ----------
+
+Co-simulated runs were 1.4 times slower
+   Any XSPICE device makes ngspice cut trtol to 1. The tone bench sets xtrtol=7.
 
 A 370-MOS run took 7.3 s a cycle
    ngspice caps its internal step at the ``.tran`` step when no maximum step is given.
