@@ -1,5 +1,5 @@
 * kavnotch_sdm modulator: wake-up, then 128 cycles at +0.25 FS and 128 at -0.25 FS
-* 20-cycle ss_cold timing run: about 4.0 s a cycle at default tolerances; 330 cycles here
+* 20-cycle ss_cold timing run: about 3.7 s a cycle with gear at default tolerances; 330 cycles here
 .include cells/kavnotch_sdm.spice
 .include build/sequencer/sequencer.spice
 
@@ -33,6 +33,9 @@ XDUT vinp vinn vrefp vrefn clk pd dout valid vdd vss kavnotch_sdm
 CDOUT dout 0 50f
 CVALID valid 0 50f
 
+* Gear integration: the default trapezoidal method stops with "timestep too small" about a
+* nanosecond after some CLK rises, when the bootstrapped switches turn on.
+.option method=gear
 .tran 0.5n {330*tclk}
 
 .control

@@ -30,6 +30,9 @@ XDUT vinp vinn vrefp vrefn clk pd dout valid vdd vss kavnotch_sdm
 CDOUT dout 0 50f
 CVALID valid 0 50f
 
+* Gear integration: the default trapezoidal method stops with "timestep too small" about a
+* nanosecond after some CLK rises, when the bootstrapped switches turn on.
+.option method=gear
 .tran 0.5n {66*tclk+1u}
 
 .control

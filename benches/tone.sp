@@ -1,6 +1,6 @@
 * kavnotch_sdm tone: -6 dBFS at fs/152 (194.28 kHz), 608 cycles after 128 settling cycles
-* The sequencer runs as RTL through d_cosim behind kit output buffers, which cuts the run to about
-* 1.6 s a cycle in a 20-cycle ss_cold timing run (4.0 s with its transistor netlist); 800 cycles here.
+* The sequencer runs as RTL through d_cosim behind kit output buffers, which cuts a 20-cycle ss_cold
+* timing run to about 1.2 s a cycle (3.7 s with its netlist), gear, default tolerances; 800 cycles here.
 .include cells/kavnotch_sdm.spice
 .include cells/sequencer_cosim.spice
 
@@ -31,6 +31,9 @@ XDUT vinp vinn vrefp vrefn clk pd dout valid vdd vss kavnotch_sdm
 CDOUT dout 0 50f
 CVALID valid 0 50f
 
+* Gear integration: the default trapezoidal method stops with "timestep too small" about a
+* nanosecond after some CLK rises, when the bootstrapped switches turn on.
+.option method=gear
 .tran 0.5n {800*tclk}
 
 .control
