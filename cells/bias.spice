@@ -41,9 +41,12 @@ XM17 VBP PDB VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.5
 XM18 VBPC PDB VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u ; as XM16
 
 * VCM divider
-XM19 VTOP PD VDD VDD sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u ; about 0.5 kOhm, small against XR4
-XR4 VTOP VCM VSS rppd w=0.5u l=58u ; 30 kOhm a half, 20 uA at tt
-XR5 VCM VSS VSS rppd w=0.5u l=58u ; pulls VCM to VSS in power-down
+XM19 VTOP PD VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=2.32p as=2.32p pd=16.58u ps=16.58u ; about 0.25 kOhm, small against XR4
+* The summing nodes sit some 20 to 30 mV above VCM once reset ends, and the
+* top-plate switches return that charge into VCM every cycle. 7.5 kOhm of
+* source resistance keeps the resulting VCM step under about 7 mV at ff_hot.
+XR4 VTOP VCM VSS rppd w=0.5u l=29u ; 15 kOhm a half, 40 uA at tt
+XR5 VCM VSS VSS rppd w=0.5u l=29u ; pulls VCM to VSS in power-down
 XC1 VCM VSS cap_cmim w=50u l=50u ; 3.8 pF against the booster kicks
 
 .ends bias

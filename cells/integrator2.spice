@@ -124,20 +124,31 @@ XMQN OUTN PD VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.5
 XMQC CMC PD VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
 
 * switched-capacitor common-mode feedback
-XCC1 OUTP CMC cap_cmim w=5.72u l=5.72u ; 50 fF, against about 0.15 pF of sink gates
+XCC1 OUTP CMC cap_cmim w=5.72u l=5.72u ; 50 fF, kept small because it loads the output differentially
 XCC2 OUTN CMC cap_cmim w=5.72u l=5.72u
-XCR1 RTP RBP cap_cmim w=5.72u l=5.72u ; 50 fF, CMC settles within about 10 cycles
-XCR2 RTN RBN cap_cmim w=5.72u l=5.72u
+XCR1 RTP RBP cap_cmim w=8.09u l=8.09u ; 100 fF, halves the offset from switch charge and loads the output in phase 1 only
+XCR2 RTN RBN cap_cmim w=8.09u l=8.09u
 XMRP1 RTP P1D OUTP VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u ; CMFB, speed irrelevant
 XMRP2 RTP P1DB OUTP VDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XMRP3 RBP P1D CMC VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XMRP4 RTP P2X VCM VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XMRP5 RBP P2D VBN VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMRP3 RBP P1D CMC VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u ; narrow, its channel charge lands on Cr and CMC and offsets the output
+XMRP4 RTP P2X VCM VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u ; as XMRP3, 17 kOhm boosted is ample for Cr
+XMRP5 RBP P2D CMREF VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u ; as XMRP3
 XMRN1 RTN P1D OUTN VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
 XMRN2 RTN P1DB OUTN VDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XMRN3 RBN P1D CMC VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XMRN4 RTN P2X VCM VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XMRN5 RBN P2D VBN VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMRN3 RBN P1D CMC VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
+XMRN4 RTN P2X VCM VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
+XMRN5 RBN P2D CMREF VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
+
+* CMFB reference from a half-amplifier replica
+* The feedback holds VCM - CMREF across Cc, so the output common mode lands on
+* VCM only when CMREF is the sink gate voltage that balances the fold. The
+* replica is one unit of the amplifier half at its own finger densities, with
+* the sink as a diode, so CMREF tracks the mirror errors of every corner.
+XMC1 RFOLD VBP VDD VDD sg13_lv_pmos w=10u l=1u ng=2 ad=2.9p as=2.9p pd=20.58u ps=20.58u ; 10 uA source
+XMC2 CMREF VBPC RFOLD VDD sg13_lv_pmos w=5u l=0.7u ad=1.45p as=1.45p pd=10.58u ps=10.58u ; cascode, 5 uA
+XMC3 RFOLD VCM RTAIL VSS sg13_lv_nmos w=5u l=0.5u ad=1.45p as=1.45p pd=10.58u ps=10.58u ; input at VCM, 5 uA
+XMC4 RTAIL VBN VSS VSS sg13_lv_nmos w=5u l=1u ad=1.45p as=1.45p pd=10.58u ps=10.58u ; its share of the tail
+XMC5 CMREF CMREF VSS VSS sg13_lv_nmos w=5u l=1u ad=1.45p as=1.45p pd=10.58u ps=10.58u ; sink as a diode, drain near the sink level of the amplifier
 
 * amplifier
 XOTA SUMP SUMN OUTP OUTN CMC VBN VBNC VBP VBPC VDD VSS ota2

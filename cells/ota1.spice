@@ -18,11 +18,10 @@ XM7 OUTN VBPC FOLDN VDD sg13_lv_pmos w=40u l=0.7u ng=8 ad=11.6p as=11.6p pd=80.5
 * NMOS cascodes and sinks
 XM8 OUTP VBNC SINKP VSS sg13_lv_nmos w=40u l=0.7u ng=8 ad=11.6p as=11.6p pd=80.58u ps=80.58u ; density of the bias diode
 XM9 OUTN VBNC SINKN VSS sg13_lv_nmos w=40u l=0.7u ng=8 ad=11.6p as=11.6p pd=80.58u ps=80.58u ; as XM8
-* CMC steers a quarter of each sink, which keeps its gate load small for the
-* switched-capacitor feedback.
-XM10 SINKP CMC VSS VSS sg13_lv_nmos w=10u l=1u ng=2 ad=2.9p as=2.9p pd=20.58u ps=20.58u ; 10 uA with CMC at VBN
-XM11 SINKN CMC VSS VSS sg13_lv_nmos w=10u l=1u ng=2 ad=2.9p as=2.9p pd=20.58u ps=20.58u ; as XM10
-XM12 SINKP VBN VSS VSS sg13_lv_nmos w=30u l=1u ng=6 ad=8.7p as=8.7p pd=60.58u ps=60.58u ; fixed 30 uA
-XM13 SINKN VBN VSS VSS sg13_lv_nmos w=30u l=1u ng=6 ad=8.7p as=8.7p pd=60.58u ps=60.58u ; as XM12
+* CMC drives the whole sink. A partial share needs a larger CMC shift to
+* absorb the same current error, and the switched-capacitor feedback turns
+* that shift straight into output common-mode error.
+XM10 SINKP CMC VSS VSS sg13_lv_nmos w=40u l=1u ng=8 ad=11.6p as=11.6p pd=80.58u ps=80.58u ; 40 uA with CMC at VBN, half the fold current
+XM11 SINKN CMC VSS VSS sg13_lv_nmos w=40u l=1u ng=8 ad=11.6p as=11.6p pd=80.58u ps=80.58u ; as XM10
 
 .ends ota1

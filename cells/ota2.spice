@@ -18,11 +18,10 @@ XM7 OUTN VBPC FOLDN VDD sg13_lv_pmos w=20u l=0.7u ng=4 ad=5.8p as=5.8p pd=40.58u
 * NMOS cascodes and sinks
 XM8 OUTP VBNC SINKP VSS sg13_lv_nmos w=20u l=0.7u ng=4 ad=5.8p as=5.8p pd=40.58u ps=40.58u ; density of the bias diode
 XM9 OUTN VBNC SINKN VSS sg13_lv_nmos w=20u l=0.7u ng=4 ad=5.8p as=5.8p pd=40.58u ps=40.58u ; as XM8
-* CMC steers a quarter of each sink, which keeps its gate load small for the
-* switched-capacitor feedback.
-XM10 SINKP CMC VSS VSS sg13_lv_nmos w=5u l=1u ad=1.45p as=1.45p pd=10.58u ps=10.58u ; 5 uA with CMC at VBN
-XM11 SINKN CMC VSS VSS sg13_lv_nmos w=5u l=1u ad=1.45p as=1.45p pd=10.58u ps=10.58u ; as XM10
-XM12 SINKP VBN VSS VSS sg13_lv_nmos w=15u l=1u ng=3 ad=4.35p as=4.35p pd=30.58u ps=30.58u ; fixed 15 uA
-XM13 SINKN VBN VSS VSS sg13_lv_nmos w=15u l=1u ng=3 ad=4.35p as=4.35p pd=30.58u ps=30.58u ; as XM12
+* CMC drives the whole sink. A partial share needs a larger CMC shift to
+* absorb the same current error, and the switched-capacitor feedback turns
+* that shift straight into output common-mode error.
+XM10 SINKP CMC VSS VSS sg13_lv_nmos w=20u l=1u ng=4 ad=5.8p as=5.8p pd=40.58u ps=40.58u ; 20 uA with CMC at VBN, half the fold current
+XM11 SINKN CMC VSS VSS sg13_lv_nmos w=20u l=1u ng=4 ad=5.8p as=5.8p pd=40.58u ps=40.58u ; as XM10
 
 .ends ota2
