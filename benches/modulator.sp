@@ -1,5 +1,5 @@
 * kavnotch_sdm modulator: wake-up, then 128 cycles at +0.25 FS and 128 at -0.25 FS
-* 20-cycle ss_cold timing run: about 3.7 s a cycle with gear at default tolerances; 330 cycles here
+* 20-cycle ss_cold timing run with trtol=1: 131 s, about 6 s a cycle; 330 cycles here
 .include cells/kavnotch_sdm.spice
 .include build/sequencer/sequencer.spice
 
@@ -33,9 +33,10 @@ XDUT vinp vinn vrefp vrefn clk pd dout valid vdd vss kavnotch_sdm
 CDOUT dout 0 50f
 CVALID valid 0 50f
 
-* Gear integration: the default trapezoidal method stops with "timestep too small" about a
-* nanosecond after some CLK rises, when the bootstrapped switches turn on.
-.option method=gear
+* With trtol at its default of 7, ngspice stops with "timestep too small" at some CLK rises,
+* when a bootstrap turns on and pulls its gate node N down in about 60 ps. Gear integration
+* stops there too. A trtol of 1 keeps the time steps short through that edge.
+.option trtol=1
 .tran 0.5n {330*tclk}
 
 .control

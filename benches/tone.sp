@@ -1,6 +1,6 @@
 * kavnotch_sdm tone: -6 dBFS at fs/152 (194.28 kHz), 608 cycles after 128 settling cycles
-* The sequencer runs as RTL through d_cosim behind kit output buffers, which cuts a 20-cycle ss_cold
-* timing run to about 1.2 s a cycle (3.7 s with its netlist), gear, default tolerances; 800 cycles here.
+* The sequencer runs as RTL through d_cosim behind kit output buffers. A 20-cycle ss_cold timing run
+* with trtol=1 took 48 s that way (about 2.3 s a cycle) and 131 s with its netlist; 800 cycles here.
 .include cells/kavnotch_sdm.spice
 .include cells/sequencer_cosim.spice
 
@@ -31,13 +31,13 @@ XDUT vinp vinn vrefp vrefn clk pd dout valid vdd vss kavnotch_sdm
 CDOUT dout 0 50f
 CVALID valid 0 50f
 
-* Gear integration: the default trapezoidal method stops with "timestep too small" about a
-* nanosecond after some CLK rises, when the bootstrapped switches turn on.
-.option method=gear
+* With trtol at its default of 7, ngspice stops with "timestep too small" at some CLK rises,
+* when a bootstrap turns on and pulls its gate node N down in about 60 ps. Gear integration
+* stops there too. A trtol of 1 keeps the time steps short through that edge.
+.option trtol=1
 .tran 0.5n {800*tclk}
 
 .control
-set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(pd) v(dout) v(valid)

@@ -30,8 +30,22 @@ Integrator 1 took 15 ns to settle at tt
    DC gain.
 
 The SC CMFB was slow
-   CMC drove the whole sink gate capacitance. CMC now steers a quarter of each sink,
-   with 50 fF reference capacitors.
+   CMC drove the whole sink gate capacitance. CMC was made to steer a quarter of each
+   sink, with 50 fF reference capacitors.
+
+The output common mode missed VCM by up to 0.3 V at ff_hot
+   With CMC on a quarter of the sink the CMFB gain was low, and the SC CMFB turns any
+   CMC shift away from its reference (VBN) into an output common-mode error. The shift
+   that balances the PMOS sources against the NMOS sinks changes with the corner, so
+   integrator 2 sat at 0.335 V against VCM 0.640 V at ff_hot and the common mode moved
+   when reset ended, after VALID. CMC now drives the whole sink, and the reference
+   level comes from a replica of one amplifier half, which tracks the mirror errors.
+   The outputs sit within 5 mV of VCM over a cycle at every corner.
+
+VCM steps by 5 to 10 mV between the phases (open)
+   Charge from the boosted switches at VCM against its 3.8 pF decoupling. A stiffer
+   divider (15 kOhm a half) halved the step that the end of reset causes, at the cost
+   of bias current (82 uA at tt against a 0.1 mA budget for the whole bias block).
 
 OTA DC gain is 53.6 dB against 60 dB for OTA 1 (open)
    The kit's NMOS has an intrinsic gain of 20 to 30 near saturation, and a plain
