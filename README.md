@@ -81,6 +81,11 @@ The STF, NTF, peak SNDR, IM3 and model-agreement rows wait for the `stf` bench a
 model, and the logic rows for the sequencer's logic bench and flow. They, and every miss
 above, stand in `signoff/pending` with their reasons.
 
+The whole-macro benches run with ngspice's trtol at 1, because at its default of 7 the
+transient stops with "timestep too small" at some turn-ons of the bootstrap. That makes
+`modulator` take more than its 25-minute budget at ss_cold, so its time-out is 45
+minutes (pending as bench-time).
+
 The tone record is 608 points, so its SNDR scatters by several dB with the noise
 pattern. On the ideal loop the same measurement reads 51 to 60 dB over 16 tone phases,
 and its mean lies within 1 dB of a 2^16-point record (`tests/test_measure.py`). The same
