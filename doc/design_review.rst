@@ -34,8 +34,10 @@ A run named "later" does not exist yet and stands in the pending list.
      - The quantizer has a PD port that holds the StrongARM in reset and clears the SR
        latch. The sequencer clears its flops asynchronously on PD and releases them
        through two flops.
-     - ``pd`` at every corner (enters PD from operation, then holds CLK); the planted
-       fault that drops the SR-latch clear
+     - ``pd`` at every corner (enters PD from operation, then holds CLK). The planted
+       fault that drops the output latch's clear is not caught by ``pd``, because the
+       held StrongARM and the sequencer's own clear leave nothing to see, and stands as
+       a listed miss
    * - F3
      - The specified tones are all multiples of fs/152, so on exact bins the product
        2f1 - f2 shares its bin with the wanted tone's second harmonic and with aliased
@@ -70,8 +72,9 @@ A run named "later" does not exist yet and stands in the pending list.
      - MOS counts are budgeted, each long bench states its tolerance, its seconds per
        cycle are measured before it is written, and ``tone`` may run the sequencer's RTL
        through d_cosim.
-     - the 20-cycle ss_cold timing run in the title comments of ``modulator`` and
-       ``tone``; the run time of CI
+     - the 20-cycle ss_cold timing runs in the title comments of ``modulator`` and
+       ``tone`` (131 s with the sequencer's netlist, 48 s with its RTL co-simulated);
+       the run time of CI
    * - F7
      - The three input paths (Cs1, C22, Cq3) must sample the same instant. A 2 ns lag in
        one path leaves only 25 dB in the notch.

@@ -134,6 +134,16 @@ The co-simulated RST stayed low for 17 ns
 Simulation
 ----------
 
+Whole-macro runs stopped with "timestep too small"
+   At some CLK rises a bootstrap turns on and pulls its node N from VDD to the bottom
+   plate in about 60 ps, and ngspice could not find a step through it with trtol at 7,
+   with gear integration, with more iterations a step or with shunt resistors. A trtol
+   of 1 gets through, at about 1.5 times the run time (open as bench-time).
+
+The tone bench drove -12 dBFS
+   Its amplitude parameter halved the full-scale span. The first run read 42 dB
+   against an ideal loop at -6 dBFS. It now drives 0.25 V differential peak.
+
 Co-simulated runs were 1.4 times slower
    Any XSPICE device makes ngspice cut trtol to 1. The tone bench sets xtrtol=7.
 

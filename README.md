@@ -95,7 +95,9 @@ plan is not met for `tone`. It was not run for `modulator`.
 
 ![Spectrum of DOUT in the tone bench](doc/tone_spectrum.png)
 
-`doc/tone_spectrum.png` is written by `scripts/plot_tone.py` from the `tone` run above.
+`doc/tone_spectrum.png` is written by `scripts/plot_tone.py` from the `tone.dat` of a
+`signoff sim signoff/kavnotch.toml tone --corner tt` run of the same design, which read
+54.3 dB.
 
 
 ## Set-up
