@@ -32,10 +32,10 @@ mismatch, the model, the layout of integrator 1 and the logic flow follow.
 
 | cell | function | MOS |
 |---|---|---|
-| `integrator1`, `ota1` | folded-cascode OTA with SC CMFB, shared Cs1 for input and DAC, reset | 42 |
-| `integrator2`, `ota2` | the same at half current, crossed feedforward branch C22 | 46 |
+| `integrator1`, `ota1` | folded-cascode OTA with SC CMFB on a replica reference, shared Cs1 for input and DAC, reset | 34 + 11 |
+| `integrator2`, `ota2` | the same at half current, crossed feedforward branch C22, bottom plates tied to VCM in phase 2 | 38 + 11 |
 | `quantizer` | passive sum of Cq1, Cq2, Cq3, StrongARM latch, output latch, PD clear | 53 |
-| `bootstrap` (two) | constant-Vgs gate for the input switches of one pin | 2 × 13 |
+| `bootstrap` (two) | constant-Vgs gate for the input switches of one pin | 2 × 10 |
 | `booster` | phases boosted to VCM + VDD for the switches at VCM | 15 |
 | `clockgen` | non-overlapping and delayed phases, latch strobe | 48 |
 | `bias` | beta multiplier on rppd with start-up, power-down, VCM divider | 21 |
@@ -92,6 +92,12 @@ and its mean lies within 1 dB of a 2^16-point record (`tests/test_measure.py`). 
 design read 61.1 dB at ngspice's default tolerance and 57.8 dB at reltol = 1e-4, before
 the CMFB change, which is more than a tenth of the margin, so the tolerance check of the
 plan is not met for `tone`. It was not run for `modulator`.
+
+Three block budgets of the plan are missed by the first cut, with no locked row on them
+yet: the OTA DC gain is 53.6 dB against 60 dB for OTA 1 (scratch DC sweep at tt), the
+comparator's offset is about 10 mV sigma against 5 mV (six mismatch draws of the
+quantizer's own bench at tt), and the bias block draws 111 uA at ff_hot against 0.1 mA.
+doc/failures.rst keeps these with the other open failures.
 
 ![Spectrum of DOUT in the tone bench](doc/tone_spectrum.png)
 
