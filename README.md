@@ -56,26 +56,31 @@ mismatch, the model, the layout of integrator 1 and the logic flow follow.
 
 ## Results
 
-Figures from `signoff run signoff/kavnotch.toml` on the schematic with estimated wire
-loads (run of 2026-12-23, four corners). tt is 1.2 V and 27 C, ss_cold 1.08 V and -40 C,
-ss_hot 1.08 V and 85 C, ff_hot 1.32 V and 85 C. The `tone` bench runs at tt only.
+Figures from `signoff run signoff/kavnotch.toml` in the CI run of a clean clone on
+2026-12-23, on the schematic with estimated wire loads. tt is 1.2 V and 27 C, ss_cold
+1.08 V and -40 C, ss_hot 1.08 V and 85 C, ff_hot 1.32 V and 85 C. Rows that the
+specification gives at fewer corners are blank elsewhere.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| SNDR, -6 dBFS tone at 194.28 kHz (`tone`) | >= 48 dB | 51.6 dB | | | |
-| wake-up, PD release to VALID (`modulator`) | <= 2 us | 1.677 us | 1.677 us | MODSSHOT | 1.676 us |
-| VALID after bias and CM settled (`modulator`) | >= 0 ns | 1321 ns | -67 ns | MODSSHOT | 1355 ns |
-| sinc2 error at +-0.25 FS (`modulator`) | <= 1 %FS | 0.05 | 0.20 | MODSSHOT | 0.24 |
+| SNDR, -6 dBFS tone at 194.28 kHz (`tone`) | >= 48 dB | 54.3 dB | | | |
+| wake-up, PD release to VALID (`modulator`) | <= 2 us | 1.677 us | 1.677 us | 1.677 us | 1.676 us |
+| VALID after bias and CM settled (`modulator`) | >= 0 ns | 1321 ns | **-67 ns** | 1355 ns | 1355 ns |
+| sinc2 error at +-0.25 FS (`modulator`) | <= 1 %FS | 0.10 | 0.20 | 0.15 | 0.24 |
 | active power (`modulator`) | <= 3 mW | 0.47 mW | | | |
 | integrator 1 settling to 0.1% (`settle`) | <= 14 ns | 11.1 ns | 12.1 ns | 9.9 ns | 12.3 ns |
 | PD supply current (`pd`) | <= 5 uA | | | | 0.61 uA |
-| DOUT and VALID with PD high (`pd`) | <= 0.1 V | 0.04 mV | 0.13 mV | 0.14 mV | 0.05 mV |
+| DOUT and VALID with PD high (`pd`) | <= 0.1 V | 0.17 mV | 0.39 mV | 0.23 mV | 0.14 mV |
 | OTA 1 phase margin (`ota1`) | >= 60 deg | 64.1 | 68.8 | 68.7 | 61.1 |
 | OTA 2 phase margin (`ota2`) | >= 60 deg | 72.0 | 75.6 | 75.5 | 69.5 |
 | bias start-up (`bias`) | <= 500 ns | 184 ns | 131 ns | 235 ns | 176 ns |
-| OTA 1 input CM less VCM (`modulator`) | +-0.1 V | +27 mV | +16 mV | MODSSHOT | +42 mV |
-| OTA 2 input CM less VCM (`modulator`) | +-0.1 V | +19 mV | -13 mV | MODSSHOT | +50 mV |
-| bootstrap stress margin (`bootstrap`, goal) | >= 0 V | -0.225 V | -0.288 V | -0.220 V | -0.205 V |
+| OTA 1 input CM less VCM (`modulator`, own row) | +-0.1 V | +27 mV | +16 mV | +18 mV | +42 mV |
+| OTA 2 input CM less VCM (`modulator`, own row) | +-0.1 V | +19 mV | -13 mV | -8 mV | +50 mV |
+| bootstrap stress margin (`bootstrap`, goal) | >= 0 V | **-0.225 V** | **-0.288 V** | **-0.220 V** | **-0.205 V** |
+
+Misses are in bold. At ss_cold the output common mode of integrator 2 steps by about
+7 mV when reset ends and settles 67 ns after VALID. The bootstrap overshoots VDD for
+tens of picoseconds at turn-on and turn-off (doc/failures.rst).
 
 The STF, NTF, peak SNDR, IM3 and model-agreement rows wait for the `stf` bench and the
 model, and the logic rows for the sequencer's logic bench and flow. They, and every miss
