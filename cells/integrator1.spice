@@ -56,33 +56,33 @@ XCIN20 SUMP OUTN cap_cmim w=5.72u l=5.72u
 
 * input sampling on the bootstrapped gates
 XMIP BOTP GATEP VINP VSS sg13_lv_nmos w=10u l=0.13u ng=2 ad=2.9p as=2.9p pd=20.58u ps=20.58u ; constant Vgs, about 0.1 kOhm
-XMIN BOTN GATEN VINN VSS sg13_lv_nmos w=10u l=0.13u ng=2 ad=2.9p as=2.9p pd=20.58u ps=20.58u
+XMIN BOTN GATEN VINN VSS sg13_lv_nmos w=10u l=0.13u ng=2 ad=2.9p as=2.9p pd=20.58u ps=20.58u ; as XMIP
 
 * top plates, VCM in phase 1 and summing node in phase 2
 XMTP1 TOPP P1X VCM VSS sg13_lv_nmos w=5u l=0.13u ad=1.45p as=1.45p pd=10.58u ps=10.58u ; boosted, about 0.3 kOhm
-XMTN1 TOPN P1X VCM VSS sg13_lv_nmos w=5u l=0.13u ad=1.45p as=1.45p pd=10.58u ps=10.58u
+XMTN1 TOPN P1X VCM VSS sg13_lv_nmos w=5u l=0.13u ad=1.45p as=1.45p pd=10.58u ps=10.58u ; as XMTP1
 XMTP2 TOPP P2X SUMN VSS sg13_lv_nmos w=10u l=0.13u ng=2 ad=2.9p as=2.9p pd=20.58u ps=20.58u ; boosted, in the settling loop
-XMTN2 TOPN P2X SUMP VSS sg13_lv_nmos w=10u l=0.13u ng=2 ad=2.9p as=2.9p pd=20.58u ps=20.58u
+XMTN2 TOPN P2X SUMP VSS sg13_lv_nmos w=10u l=0.13u ng=2 ad=2.9p as=2.9p pd=20.58u ps=20.58u ; as XMTP2
 
 * DAC, phase switch next to Cs1 and decision switch next to the reference
 * With D high the positive plate goes to VREFP and the negative one to VREFN.
 XMDP1 BOTP P2D XNP VSS sg13_lv_nmos w=10u l=0.13u ng=2 ad=2.9p as=2.9p pd=20.58u ps=20.58u ; two in series, about 0.5 kOhm at VREFN
-XMDP2 XNP DB VREFN VSS sg13_lv_nmos w=10u l=0.13u ng=2 ad=2.9p as=2.9p pd=20.58u ps=20.58u
+XMDP2 XNP DB VREFN VSS sg13_lv_nmos w=10u l=0.13u ng=2 ad=2.9p as=2.9p pd=20.58u ps=20.58u ; decision switch, same 0.25 kOhm share as XMDP1
 XMDP3 BOTP P2DB XPP VDD sg13_lv_pmos w=20u l=0.13u ng=4 ad=5.8p as=5.8p pd=40.58u ps=40.58u ; twice the NMOS width for the same resistance
-XMDP4 XPP DB VREFP VDD sg13_lv_pmos w=20u l=0.13u ng=4 ad=5.8p as=5.8p pd=40.58u ps=40.58u
-XMDN1 BOTN P2D XNN VSS sg13_lv_nmos w=10u l=0.13u ng=2 ad=2.9p as=2.9p pd=20.58u ps=20.58u
-XMDN2 XNN D VREFN VSS sg13_lv_nmos w=10u l=0.13u ng=2 ad=2.9p as=2.9p pd=20.58u ps=20.58u
-XMDN3 BOTN P2DB XPN VDD sg13_lv_pmos w=20u l=0.13u ng=4 ad=5.8p as=5.8p pd=40.58u ps=40.58u
-XMDN4 XPN D VREFP VDD sg13_lv_pmos w=20u l=0.13u ng=4 ad=5.8p as=5.8p pd=40.58u ps=40.58u
+XMDP4 XPP DB VREFP VDD sg13_lv_pmos w=20u l=0.13u ng=4 ad=5.8p as=5.8p pd=40.58u ps=40.58u ; decision switch, same share as XMDP3
+XMDN1 BOTN P2D XNN VSS sg13_lv_nmos w=10u l=0.13u ng=2 ad=2.9p as=2.9p pd=20.58u ps=20.58u ; as XMDP1
+XMDN2 XNN D VREFN VSS sg13_lv_nmos w=10u l=0.13u ng=2 ad=2.9p as=2.9p pd=20.58u ps=20.58u ; as XMDP2
+XMDN3 BOTN P2DB XPN VDD sg13_lv_pmos w=20u l=0.13u ng=4 ad=5.8p as=5.8p pd=40.58u ps=40.58u ; as XMDP3
+XMDN4 XPN D VREFP VDD sg13_lv_pmos w=20u l=0.13u ng=4 ad=5.8p as=5.8p pd=40.58u ps=40.58u ; as XMDP4
 
 * reset and power-down
 * Ci is reset for 48 cycles, so a plain NMOS on the logic-level RST is enough
 * even though it is nearly off at VCM in ss_cold (about 100 kOhm, tau 0.1 us).
-XMZP SUMN RST OUTP VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMZN SUMP RST OUTN VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XMZP SUMN RST OUTP VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u ; about 100 kOhm at VCM in ss_cold, tau 0.1 us against 48 reset cycles
+XMZN SUMP RST OUTN VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u ; as XMZP
 XMQP OUTP PD VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u ; hold outputs and CMC low in power-down
-XMQN OUTN PD VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XMQC CMC PD VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMQN OUTN PD VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u ; as XMQP
+XMQC CMC PD VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u ; holds CMC low in power-down, leakage only
 
 * switched-capacitor common-mode feedback
 XCC1 OUTP CMC cap_cmim w=5.72u l=5.72u ; 50 fF, kept small because it loads the output differentially
@@ -90,15 +90,15 @@ XCC2 OUTN CMC cap_cmim w=5.72u l=5.72u
 XCR1 RTP RBP cap_cmim w=8.09u l=8.09u ; 100 fF, halves the offset from switch charge and loads the output in phase 1 only
 XCR2 RTN RBN cap_cmim w=8.09u l=8.09u
 XMRP1 RTP P1D OUTP VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u ; CMFB, speed irrelevant
-XMRP2 RTP P1DB OUTP VDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMRP2 RTP P1DB OUTP VDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u ; PMOS half of the CMFB gate, swing of +-0.21 V on OUTP
 XMRP3 RBP P1D CMC VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u ; narrow, its channel charge lands on Cr and CMC and offsets the output
 XMRP4 RTP P2X VCM VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u ; as XMRP3, 17 kOhm boosted is ample for Cr
 XMRP5 RBP P2D CMREF VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u ; as XMRP3
-XMRN1 RTN P1D OUTN VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XMRN2 RTN P1DB OUTN VDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XMRN3 RBN P1D CMC VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
-XMRN4 RTN P2X VCM VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
-XMRN5 RBN P2D CMREF VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
+XMRN1 RTN P1D OUTN VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u ; as XMRP1
+XMRN2 RTN P1DB OUTN VDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u ; as XMRP2
+XMRN3 RBN P1D CMC VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u ; as XMRP3
+XMRN4 RTN P2X VCM VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u ; as XMRP4
+XMRN5 RBN P2D CMREF VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u ; as XMRP5
 
 * CMFB reference from a half-amplifier replica
 * The feedback holds VCM - CMREF across Cc, so the output common mode lands on

@@ -88,40 +88,40 @@ XCIN28 SUMP OUTN cap_cmim w=3.11u l=3.11u
 
 * v1 sampling, transmission gates
 XMAP1 B1P P1D V1P VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u ; 105 fF, tau well under 0.5 ns at ss_cold
-XMAP2 B1P P1DB V1P VDD sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u
-XMAN1 B1N P1D V1N VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMAN2 B1N P1DB V1N VDD sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u
+XMAP2 B1P P1DB V1P VDD sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u ; PMOS half of the C21 gate, twice the NMOS for the same resistance
+XMAN1 B1N P1D V1N VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u ; as XMAP1
+XMAN2 B1N P1DB V1N VDD sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u ; as XMAP2
 
 * input sampling, VINN onto the positive side
 XMBP B2P GATEN VINN VSS sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u ; 60 fF on a constant-Vgs gate
-XMBN B2N GATEP VINP VSS sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u
+XMBN B2N GATEP VINP VSS sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u ; as XMBP
 
 * bottom plates in phase 2, shorted across and tied to VCM
 * The VCM ties hold the input common mode of the amplifier. Shorting alone
 * lets injected charge build up on Ci2 once reset ends.
-XMAS1 B1P P2D B1N VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMAS2 B1P P2DB B1N VDD sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u
-XMBS1 B2P P2D B2N VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMBS2 B2P P2DB B2N VDD sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u
+XMAS1 B1P P2D B1N VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u ; bottom-plate short, NMOS half
+XMAS2 B1P P2DB B1N VDD sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u ; bottom-plate short, PMOS half at twice the width
+XMBS1 B2P P2D B2N VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u ; as XMAS1
+XMBS2 B2P P2DB B2N VDD sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u ; as XMAS2
 XMAV1 B1P P2DX VCM VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u ; boosted
-XMAV2 B1N P2DX VCM VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMBV1 B2P P2DX VCM VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMBV2 B2N P2DX VCM VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XMAV2 B1N P2DX VCM VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u ; as XMAV1
+XMBV1 B2P P2DX VCM VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u ; as XMAV1
+XMBV2 B2N P2DX VCM VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u ; as XMAV1
 
 * top plates, VCM in phase 1 and summing node in phase 2
 XMTP1 TOPP P1X VCM VSS sg13_lv_nmos w=3u l=0.13u ad=0.87p as=0.87p pd=6.58u ps=6.58u ; boosted
-XMTN1 TOPN P1X VCM VSS sg13_lv_nmos w=3u l=0.13u ad=0.87p as=0.87p pd=6.58u ps=6.58u
+XMTN1 TOPN P1X VCM VSS sg13_lv_nmos w=3u l=0.13u ad=0.87p as=0.87p pd=6.58u ps=6.58u ; as XMTP1
 XMTP2 TOPP P2X SUMN VSS sg13_lv_nmos w=5u l=0.13u ad=1.45p as=1.45p pd=10.58u ps=10.58u ; boosted
-XMTN2 TOPN P2X SUMP VSS sg13_lv_nmos w=5u l=0.13u ad=1.45p as=1.45p pd=10.58u ps=10.58u
+XMTN2 TOPN P2X SUMP VSS sg13_lv_nmos w=5u l=0.13u ad=1.45p as=1.45p pd=10.58u ps=10.58u ; as XMTP2
 
 * reset and power-down
 * Ci is reset for 48 cycles, so a plain NMOS on the logic-level RST is enough
 * even though it is nearly off at VCM in ss_cold (about 100 kOhm, tau 0.1 us).
-XMZP SUMN RST OUTP VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMZN SUMP RST OUTN VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XMZP SUMN RST OUTP VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u ; about 100 kOhm at VCM in ss_cold, tau 0.1 us against 48 reset cycles
+XMZN SUMP RST OUTN VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u ; as XMZP
 XMQP OUTP PD VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u ; hold outputs and CMC low in power-down
-XMQN OUTN PD VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XMQC CMC PD VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMQN OUTN PD VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u ; as XMQP
+XMQC CMC PD VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u ; holds CMC low in power-down, leakage only
 
 * switched-capacitor common-mode feedback
 XCC1 OUTP CMC cap_cmim w=5.72u l=5.72u ; 50 fF, kept small because it loads the output differentially
@@ -129,15 +129,15 @@ XCC2 OUTN CMC cap_cmim w=5.72u l=5.72u
 XCR1 RTP RBP cap_cmim w=8.09u l=8.09u ; 100 fF, halves the offset from switch charge and loads the output in phase 1 only
 XCR2 RTN RBN cap_cmim w=8.09u l=8.09u
 XMRP1 RTP P1D OUTP VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u ; CMFB, speed irrelevant
-XMRP2 RTP P1DB OUTP VDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMRP2 RTP P1DB OUTP VDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u ; PMOS half of the CMFB gate, swing of +-0.21 V on OUTP
 XMRP3 RBP P1D CMC VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u ; narrow, its channel charge lands on Cr and CMC and offsets the output
 XMRP4 RTP P2X VCM VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u ; as XMRP3, 17 kOhm boosted is ample for Cr
 XMRP5 RBP P2D CMREF VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u ; as XMRP3
-XMRN1 RTN P1D OUTN VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XMRN2 RTN P1DB OUTN VDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XMRN3 RBN P1D CMC VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
-XMRN4 RTN P2X VCM VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
-XMRN5 RBN P2D CMREF VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
+XMRN1 RTN P1D OUTN VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u ; as XMRP1
+XMRN2 RTN P1DB OUTN VDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u ; as XMRP2
+XMRN3 RBN P1D CMC VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u ; as XMRP3
+XMRN4 RTN P2X VCM VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u ; as XMRP4
+XMRN5 RBN P2D CMREF VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u ; as XMRP5
 
 * CMFB reference from a half-amplifier replica
 * The feedback holds VCM - CMREF across Cc, so the output common mode lands on

@@ -131,76 +131,76 @@ XC3N12 YN B3N cap_cmim w=1.78u l=1.78u
 
 * bottom plates follow V1 and V2 in phase 1
 XMT1PN V1P P1D B1P VSS sg13_lv_nmos w=6u l=0.13u ad=1.74p as=1.74p pd=12.58u ps=12.58u ; 66 kOhm um at mid-rail ss_cold, tau about 1.5 ns
-XMT1PP V1P P1DB B1P VDD sg13_lv_pmos w=6u l=0.13u ad=1.74p as=1.74p pd=12.58u ps=12.58u
-XMT2PN V2P P1D B2P VSS sg13_lv_nmos w=6u l=0.13u ad=1.74p as=1.74p pd=12.58u ps=12.58u
-XMT2PP V2P P1DB B2P VDD sg13_lv_pmos w=6u l=0.13u ad=1.74p as=1.74p pd=12.58u ps=12.58u
-XMT1NN V1N P1D B1N VSS sg13_lv_nmos w=6u l=0.13u ad=1.74p as=1.74p pd=12.58u ps=12.58u
-XMT1NP V1N P1DB B1N VDD sg13_lv_pmos w=6u l=0.13u ad=1.74p as=1.74p pd=12.58u ps=12.58u
-XMT2NN V2N P1D B2N VSS sg13_lv_nmos w=6u l=0.13u ad=1.74p as=1.74p pd=12.58u ps=12.58u
-XMT2NP V2N P1DB B2N VDD sg13_lv_pmos w=6u l=0.13u ad=1.74p as=1.74p pd=12.58u ps=12.58u
+XMT1PP V1P P1DB B1P VDD sg13_lv_pmos w=6u l=0.13u ad=1.74p as=1.74p pd=12.58u ps=12.58u ; PMOS half of the gate, equal width to even out charge injection
+XMT2PN V2P P1D B2P VSS sg13_lv_nmos w=6u l=0.13u ad=1.74p as=1.74p pd=12.58u ps=12.58u ; as XMT1PN
+XMT2PP V2P P1DB B2P VDD sg13_lv_pmos w=6u l=0.13u ad=1.74p as=1.74p pd=12.58u ps=12.58u ; as XMT1PP
+XMT1NN V1N P1D B1N VSS sg13_lv_nmos w=6u l=0.13u ad=1.74p as=1.74p pd=12.58u ps=12.58u ; as XMT1PN
+XMT1NP V1N P1DB B1N VDD sg13_lv_pmos w=6u l=0.13u ad=1.74p as=1.74p pd=12.58u ps=12.58u ; as XMT1PP
+XMT2NN V2N P1D B2N VSS sg13_lv_nmos w=6u l=0.13u ad=1.74p as=1.74p pd=12.58u ps=12.58u ; as XMT1PN
+XMT2NP V2N P1DB B2N VDD sg13_lv_pmos w=6u l=0.13u ad=1.74p as=1.74p pd=12.58u ps=12.58u ; as XMT1PP
 
 * Cq3 input switches, bootstrapped
 XMS3P VINP GATEP B3P VSS sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u ; 1.1 kOhm um at constant Vgs, tau under 0.1 ns
-XMS3N VINN GATEN B3N VSS sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u
+XMS3N VINN GATEN B3N VSS sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u ; as XMS3P
 
 * bottom plates to VCM in phase 2
 * Both sides go to VCM rather than only to each other. A pair that is only shorted across has a floating
 * common mode, and kickback walks the latch input common mode up by about 0.3 V over ten cycles.
 * A single VCM switch on one side would inject an offset of about 2 mV, so both sides get one.
 XMZ1PN B1P P2D VCM VSS sg13_lv_nmos w=5u l=0.13u ad=1.45p as=1.45p pd=10.58u ps=10.58u ; 13 kOhm at mid-rail ss_cold, tau 1.7 ns into 125 fF
-XMZ1PP B1P P2DB VCM VDD sg13_lv_pmos w=5u l=0.13u ad=1.45p as=1.45p pd=10.58u ps=10.58u
-XMZ1NN B1N P2D VCM VSS sg13_lv_nmos w=5u l=0.13u ad=1.45p as=1.45p pd=10.58u ps=10.58u
-XMZ1NP B1N P2DB VCM VDD sg13_lv_pmos w=5u l=0.13u ad=1.45p as=1.45p pd=10.58u ps=10.58u
-XMZ2PN B2P P2D VCM VSS sg13_lv_nmos w=5u l=0.13u ad=1.45p as=1.45p pd=10.58u ps=10.58u
-XMZ2PP B2P P2DB VCM VDD sg13_lv_pmos w=5u l=0.13u ad=1.45p as=1.45p pd=10.58u ps=10.58u
-XMZ2NN B2N P2D VCM VSS sg13_lv_nmos w=5u l=0.13u ad=1.45p as=1.45p pd=10.58u ps=10.58u
-XMZ2NP B2N P2DB VCM VDD sg13_lv_pmos w=5u l=0.13u ad=1.45p as=1.45p pd=10.58u ps=10.58u
+XMZ1PP B1P P2DB VCM VDD sg13_lv_pmos w=5u l=0.13u ad=1.45p as=1.45p pd=10.58u ps=10.58u ; PMOS half of the gate, equal width
+XMZ1NN B1N P2D VCM VSS sg13_lv_nmos w=5u l=0.13u ad=1.45p as=1.45p pd=10.58u ps=10.58u ; as XMZ1PN
+XMZ1NP B1N P2DB VCM VDD sg13_lv_pmos w=5u l=0.13u ad=1.45p as=1.45p pd=10.58u ps=10.58u ; as XMZ1PP
+XMZ2PN B2P P2D VCM VSS sg13_lv_nmos w=5u l=0.13u ad=1.45p as=1.45p pd=10.58u ps=10.58u ; as XMZ1PN
+XMZ2PP B2P P2DB VCM VDD sg13_lv_pmos w=5u l=0.13u ad=1.45p as=1.45p pd=10.58u ps=10.58u ; as XMZ1PP
+XMZ2NN B2N P2D VCM VSS sg13_lv_nmos w=5u l=0.13u ad=1.45p as=1.45p pd=10.58u ps=10.58u ; as XMZ1PN
+XMZ2NP B2N P2DB VCM VDD sg13_lv_pmos w=5u l=0.13u ad=1.45p as=1.45p pd=10.58u ps=10.58u ; as XMZ1PP
 XMZ3PN B3P P2D VCM VSS sg13_lv_nmos w=3u l=0.13u ad=0.87p as=0.87p pd=6.58u ps=6.58u ; half the capacitance of Cq1
-XMZ3PP B3P P2DB VCM VDD sg13_lv_pmos w=3u l=0.13u ad=0.87p as=0.87p pd=6.58u ps=6.58u
-XMZ3NN B3N P2D VCM VSS sg13_lv_nmos w=3u l=0.13u ad=0.87p as=0.87p pd=6.58u ps=6.58u
-XMZ3NP B3N P2DB VCM VDD sg13_lv_pmos w=3u l=0.13u ad=0.87p as=0.87p pd=6.58u ps=6.58u
+XMZ3PP B3P P2DB VCM VDD sg13_lv_pmos w=3u l=0.13u ad=0.87p as=0.87p pd=6.58u ps=6.58u ; PMOS half of the gate, equal width
+XMZ3NN B3N P2D VCM VSS sg13_lv_nmos w=3u l=0.13u ad=0.87p as=0.87p pd=6.58u ps=6.58u ; as XMZ3PN
+XMZ3NP B3N P2DB VCM VDD sg13_lv_pmos w=3u l=0.13u ad=0.87p as=0.87p pd=6.58u ps=6.58u ; as XMZ3PP
 
 * top plates to VCM on the boosted phase
 XMTOPP YP P2DX VCM VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u ; Vgs = VDD, 0.4 ns into 350 fF
-XMTOPN YN P2DX VCM VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMTOPN YN P2DX VCM VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u ; as XMTOPP
 
 * power-down
-XMPDN PDB PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
-XMPDP PDB PD VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMPDN PDB PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u ; PD inverter, drives only small gates
+XMPDP PDB PD VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u ; PD inverter, drives only small gates
 
 * StrongARM latch, clocked by STROBE itself, AP falls when YP is above YN
 XMIP XP YP TAIL VSS sg13_lv_nmos w=10u l=0.3u ad=2.9p as=2.9p pd=20.58u ps=20.58u ; 3.2 mV pair offset sigma from 3.9 mV um per device
-XMIN XN YN TAIL VSS sg13_lv_nmos w=10u l=0.3u ad=2.9p as=2.9p pd=20.58u ps=20.58u
+XMIN XN YN TAIL VSS sg13_lv_nmos w=10u l=0.3u ad=2.9p as=2.9p pd=20.58u ps=20.58u ; as XMIP
 XMTAIL TAIL STROBE TAILPD VSS sg13_lv_nmos w=20u l=0.13u ad=5.8p as=5.8p pd=40.58u ps=40.58u ; 20 um in series with the PD device, fast first integration at ss_cold
 XMTAILPD TAILPD PDB VSS VSS sg13_lv_nmos w=20u l=0.13u ad=5.8p as=5.8p pd=40.58u ps=40.58u ; no evaluation during PD
 XMLNP AP AN XP VSS sg13_lv_nmos w=2u l=0.15u ad=0.58p as=0.58p pd=4.58u ps=4.58u ; small, the A nodes set the regeneration time
-XMLNN AN AP XN VSS sg13_lv_nmos w=2u l=0.15u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMLPP AP AN VDD VDD sg13_lv_pmos w=1.5u l=0.15u ad=0.435p as=0.435p pd=3.58u ps=3.58u
-XMLPN AN AP VDD VDD sg13_lv_pmos w=1.5u l=0.15u ad=0.435p as=0.435p pd=3.58u ps=3.58u
-XMRAP AP STROBE VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XMRAN AN STROBE VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMLNN AN AP XN VSS sg13_lv_nmos w=2u l=0.15u ad=0.58p as=0.58p pd=4.58u ps=4.58u ; as XMLNP
+XMLPP AP AN VDD VDD sg13_lv_pmos w=1.5u l=0.15u ad=0.435p as=0.435p pd=3.58u ps=3.58u ; latch PMOS, small for a fast regeneration
+XMLPN AN AP VDD VDD sg13_lv_pmos w=1.5u l=0.15u ad=0.435p as=0.435p pd=3.58u ps=3.58u ; as XMLPP
+XMRAP AP STROBE VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u ; reset of AP within the phase-1 half cycle
+XMRAN AN STROBE VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u ; as XMRAP
 XMRXP XP STROBE VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u ; resets the inner nodes to avoid memory
-XMRXN XN STROBE VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMRXN XN STROBE VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u ; as XMRAP
 XMPDAP AP PDB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u ; holds the reset state during PD
-XMPDAN AN PDB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XMPDAN AN PDB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u ; as XMPDAP
 
 * output inverters, high threshold to catch AP and AN early
-XMSN S AP VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
-XMSP S AP VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XMRN R AN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
-XMRP R AN VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMSN S AP VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u ; weak NMOS sets a high switching point
+XMSP S AP VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u ; strong PMOS sets a high switching point
+XMRN R AN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u ; as XMSN
+XMRP R AN VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u ; as XMSP
 
 * output latch
 * D and DB are both driven one stage after the decision (PMOS from AP and AN, NMOS from S and R),
 * and a weak keeper holds them while the StrongARM resets. An SR latch of NOR gates took two more stages.
 * AP and AN carry the same loads whatever D holds, to avoid hysteresis toward the previous decision.
 XMDP D AP VDD VDD sg13_lv_pmos w=1.5u l=0.13u ad=0.435p as=0.435p pd=3.58u ps=3.58u ; light load on AP, 10 fF at D
-XMDN D R VSS VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.232p as=0.232p pd=2.18u ps=2.18u
-XMDBP DB AN VDD VDD sg13_lv_pmos w=1.5u l=0.13u ad=0.435p as=0.435p pd=3.58u ps=3.58u
-XMDBN DB S VSS VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.232p as=0.232p pd=2.18u ps=2.18u
+XMDN D R VSS VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.232p as=0.232p pd=2.18u ps=2.18u ; pulls D low one stage after the decision, beats the keeper
+XMDBP DB AN VDD VDD sg13_lv_pmos w=1.5u l=0.13u ad=0.435p as=0.435p pd=3.58u ps=3.58u ; as XMDP
+XMDBN DB S VSS VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.232p as=0.232p pd=2.18u ps=2.18u ; as XMDN
 XMKN1 D DB VSS VSS sg13_lv_nmos w=0.3u l=0.5u ad=0.087p as=0.087p pd=1.18u ps=1.18u ; keeper, weak against the drivers
-XMKP1 D DB VDD VDD sg13_lv_pmos w=0.3u l=0.5u ad=0.087p as=0.087p pd=1.18u ps=1.18u
-XMKN2 DB D VSS VSS sg13_lv_nmos w=0.3u l=0.5u ad=0.087p as=0.087p pd=1.18u ps=1.18u
-XMKP2 DB D VDD VDD sg13_lv_pmos w=0.3u l=0.5u ad=0.087p as=0.087p pd=1.18u ps=1.18u
+XMKP1 D DB VDD VDD sg13_lv_pmos w=0.3u l=0.5u ad=0.087p as=0.087p pd=1.18u ps=1.18u ; keeper, long and narrow so the drivers win
+XMKN2 DB D VSS VSS sg13_lv_nmos w=0.3u l=0.5u ad=0.087p as=0.087p pd=1.18u ps=1.18u ; as XMKN1
+XMKP2 DB D VDD VDD sg13_lv_pmos w=0.3u l=0.5u ad=0.087p as=0.087p pd=1.18u ps=1.18u ; as XMKP1
 XMCLR D PD VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u ; PD clear, its own device
 .ends quantizer
