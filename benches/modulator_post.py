@@ -62,6 +62,17 @@ def measure():
     }
     margin, _ = valid_margin(t_release + t_valid, settled)
 
+    # both integrators held in reset from the synchroniser's release to VALID, sampled at
+    # both clock edges so that either phase's level counts
+    edges = np.concatenate([crossings(t, w["v(clk)"], 0.5 * vdd, +1),
+                            crossings(t, w["v(clk)"], 0.5 * vdd, -1)])
+    edges = np.sort(edges[(edges > t_release + 3 * period) & (edges < t_release + t_valid)])
+    if edges.size < 40:
+        raise RecordError(f"only {edges.size} clock edges during reset")
+    held = lambda p, n: np.max(np.abs(np.interp(edges, t, w[p]) - np.interp(edges, t, w[n])))
+    reset_v1 = held("v(xdut.v1p)", "v(xdut.v1n)")
+    reset_v2 = held("v(xdut.v2p)", "v(xdut.v2n)")
+
     # the two DC windows
     bits_plus, falls = bits_after(t, w["v(clk)"], w["v(dout)"], vdd, t_release + t_valid, WINDOW)
     start_minus = t_step + SECOND_WINDOW_DELAY * period
@@ -82,6 +93,8 @@ def measure():
     return {
         "t_valid_us": t_valid * 1e6,
         "valid_margin_ns": margin * 1e9,
+        "reset_v1_max_mv": reset_v1 * 1e3,
+        "reset_v2_max_mv": reset_v2 * 1e3,
         "t_bias_settled_us": (settled["bias"] - t_release) * 1e6,
         "t_cm1_settled_us": (settled["cm1"] - t_release) * 1e6,
         "t_cm2_settled_us": (settled["cm2"] - t_release) * 1e6,

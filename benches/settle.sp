@@ -31,9 +31,20 @@ VCLK clk 0 PULSE(0 {vdd} {tclk/2} 200p 200p {tclk/2-200p} {tclk} 41)
 VPD pd 0 PWL(0 {vdd} {trelease} {vdd} {trelease+200p} 0)
 VRST rst 0 PWL(0 {vdd} {treset} {vdd} {treset+200p} 0)
 
-* D toggles 2 ns into each phase 1 and is low in the step cycle (DAC at -0.5 V)
-VD d 0 PULSE(0 {vdd} {tclk/2+2n} 200p 200p {tclk-200p} {2*tclk} 20)
-VDB db 0 PULSE({vdd} 0 {tclk/2+2n} 200p 200p {tclk-200p} {2*tclk} 20)
+* D comes from a quantizer of its own, so that the DAC sees a real latch driving the
+* macro's D load. Its V1 input alternates +-10 mV (about 4 mV at the latch) each phase 1,
+* so D toggles every cycle with little overdrive and is low in the step cycle (DAC at -0.5 V).
+VQD1 qd1p 0 PULSE({vcm-5m} {vcm+5m} {tclk/4} 200p 200p {tclk-200p} {2*tclk} 20)
+VQD2 qd1n 0 PULSE({vcm+5m} {vcm-5m} {tclk/4} 200p 200p {tclk-200p} {2*tclk} 20)
+VQDCM qdcm 0 {vcm}
+XCLKD clk pd qp1 qp1b qp1d qp1db qp2 qp2b qp2d qp2db qstrobe vdd vss clockgen
+* Its Cq3 switches see a constant input, so their gates sit on VDD rather than a bootstrap.
+XQD qd1p qd1n qdcm qdcm qdcm qdcm vdd vdd qstrobe qp1d qp1db qp2d qp2db p2dx pd d db qdcm vdd vss
++ quantizer
+* the sequencer's D input and the D and DB wires
+XSEQD seqd vdd d vdd vss sg13g2_and2_1
+XW5 d vss cparasitic c=25f
+XW6 db vss cparasitic c=20f
 
 * the analog core of the macro, with its wire loads on the nets that integrator 1 drives
 XCLK clk pd p1 p1b p1d p1db p2 p2b p2d p2db strobe vdd vss clockgen
@@ -51,16 +62,14 @@ XW1 v1p vss cparasitic c=20f
 XW2 v1n vss cparasitic c=20f
 XW3 p2x vss cparasitic c=40f
 XW4 p1x vss cparasitic c=40f
-XW5 dq vss cparasitic c=25f
-XW6 dqb vss cparasitic c=20f
 
 .tran 0.5n {43*tclk}
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(p2) v(v1p) v(v1n) v(xint1.sump) v(xint1.sumn)
+save v(qstrobe) v(strobe) v(clk) v(p2) v(p2d) v(d) v(db) v(v1p) v(v1n) v(xint1.sump) v(xint1.sumn)
 run
-wrdata settle.dat v(clk) v(p2) v(v1p) v(v1n) v(xint1.sump) v(xint1.sumn)
+wrdata settle.dat v(clk) v(p2) v(p2d) v(d) v(db) v(v1p) v(v1n) v(xint1.sump) v(xint1.sumn)
 .endc
 .end

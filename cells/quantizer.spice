@@ -185,19 +185,19 @@ XMPDAP AP PDB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u p
 XMPDAN AN PDB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u ; as XMPDAP
 
 * output inverters, high threshold to catch AP and AN early
-XMSN S AP VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u ; weak NMOS sets a high switching point
-XMSP S AP VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u ; strong PMOS sets a high switching point
-XMRN R AN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u ; as XMSN
-XMRP R AN VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u ; as XMSP
+XMSN S AP VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u ; weak NMOS sets a high switching point
+XMSP S AP VDD VDD sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u ; strong PMOS sets a high switching point, drives the 2.5 um pull-down
+XMRN R AN VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u ; as XMSN
+XMRP R AN VDD VDD sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u ; as XMSP
 
 * output latch
 * D and DB are both driven one stage after the decision (PMOS from AP and AN, NMOS from S and R),
 * and a weak keeper holds them while the StrongARM resets. An SR latch of NOR gates took two more stages.
 * AP and AN carry the same loads whatever D holds, to avoid hysteresis toward the previous decision.
-XMDP D AP VDD VDD sg13_lv_pmos w=1.5u l=0.13u ad=0.435p as=0.435p pd=3.58u ps=3.58u ; light load on AP, 10 fF at D
-XMDN D R VSS VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.232p as=0.232p pd=2.18u ps=2.18u ; pulls D low one stage after the decision, beats the keeper
-XMDBP DB AN VDD VDD sg13_lv_pmos w=1.5u l=0.13u ad=0.435p as=0.435p pd=3.58u ps=3.58u ; as XMDP
-XMDBN DB S VSS VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.232p as=0.232p pd=2.18u ps=2.18u ; as XMDN
+XMDP D AP VDD VDD sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u ; about 100 fF at D (four DAC gates, wire, sequencer) within 0.3 ns at ss_cold
+XMDN D R VSS VSS sg13_lv_nmos w=2.5u l=0.13u ad=0.725p as=0.725p pd=6.58u ps=6.58u ; pulls D low one stage after the decision, same 100 fF
+XMDBP DB AN VDD VDD sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u ; as XMDP
+XMDBN DB S VSS VSS sg13_lv_nmos w=2.5u l=0.13u ad=0.725p as=0.725p pd=6.58u ps=6.58u ; as XMDN
 XMKN1 D DB VSS VSS sg13_lv_nmos w=0.3u l=0.5u ad=0.087p as=0.087p pd=1.18u ps=1.18u ; keeper, weak against the drivers
 XMKP1 D DB VDD VDD sg13_lv_pmos w=0.3u l=0.5u ad=0.087p as=0.087p pd=1.18u ps=1.18u ; keeper, long and narrow so the drivers win
 XMKN2 DB D VSS VSS sg13_lv_nmos w=0.3u l=0.5u ad=0.087p as=0.087p pd=1.18u ps=1.18u ; as XMKN1
