@@ -87,8 +87,11 @@ XMQC CMC PD VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58
 * switched-capacitor common-mode feedback
 XCC1 OUTP CMC cap_cmim w=5.72u l=5.72u ; 50 fF, kept small because it loads the output differentially
 XCC2 OUTN CMC cap_cmim w=5.72u l=5.72u
-XCR1 RTP RBP cap_cmim w=8.09u l=8.09u ; 100 fF, halves the offset from switch charge and loads the output in phase 1 only
-XCR2 RTN RBN cap_cmim w=8.09u l=8.09u
+* Cr is 100 fF, two units of the array, to halve the offset from switch charge; it loads the output in phase 1 only
+XCR1A RTP RBP cap_cmim w=5.72u l=5.72u
+XCR1B RTP RBP cap_cmim w=5.72u l=5.72u
+XCR2A RTN RBN cap_cmim w=5.72u l=5.72u
+XCR2B RTN RBN cap_cmim w=5.72u l=5.72u
 XMRP1 RTP P1D OUTP VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u ; CMFB, speed irrelevant
 XMRP2 RTP P1DB OUTP VDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u ; PMOS half of the CMFB gate, swing of +-0.21 V on OUTP
 XMRP3 RBP P1D CMC VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u ; narrow, its channel charge lands on Cr and CMC and offsets the output
