@@ -10,6 +10,16 @@
 .param vincm = {vcm+vinoffset}
 .param vrefcm = {vcm}
 
+* Blocks around integrator 1. Where they are listed cells, the configuration supplies them
+* and drops these copies.
+.include $ROOT/cells/clockgen.spice
+.include $ROOT/cells/booster.spice
+.include $ROOT/cells/bootstrap.spice
+.include $ROOT/cells/bias.spice
+.include $ROOT/cells/integrator2.spice
+.include $ROOT/cells/ota2.spice
+.include $ROOT/cells/quantizer.spice
+
 VDD vdd 0 {vdd}
 VSS vss 0 0
 

@@ -116,11 +116,11 @@ def strap_row(d, letters, y0, yc):
     bottom_y = y0 + 1.0
     plate_leads(d, x_last, yc, top_y, bottom_y)
     # the end dummies tie to VSS through their own leads
-    tracks = [(top, top_y, x_last + 7.12), (bottom, bottom_y, x_last - 0.3)]
+    tracks = [(top, top_y, x_last + 7.12, None), (bottom, bottom_y, x_last - 0.3, None)]
     for col in (0, COLS - 1):
         x0 = col * PITCH_X
         plate_leads(d, x0, yc, y0 + 3.5, y0 + 3.5)
-        tracks.append(("VSS", y0 + 3.5, x0 - 0.3))
+        tracks.append(("VSS", y0 + 3.5, x0 - 0.3, None))
     return tracks
 
 
@@ -141,7 +141,7 @@ def unit_row(d, letters, y0, yc):
     tracks = []
     for net, ys in track_at.items():
         for y in ys:
-            tracks.append((net, y, left.get(net, -1.0)))
+            tracks.append((net, y, left.get(net, -1.0), None))
     return tracks
 
 
@@ -160,57 +160,72 @@ def plate_leads(d, x0, yc, top_track, bottom_track):
 
 
 # Device rows. A device is (name, kind, w, l, fingers, drain, gate, source); bulks are VSS
-# and VDD. Each terminal gets a Metal2 bar and a Metal4 stub up to the row's channel, where
-# one Metal3 track a net runs to the trunks on the right.
+# and VDD. Each terminal gets a Metal2 bar and a Metal4 stub to the row's channel, where one
+# Metal3 track a net runs to the trunks on the right. The amplifier's rows face each other
+# across one channel, which keeps its inner nodes off the trunks.
 STUB_PITCH = 0.6
 # The summing nodes, the Cs1 top plates (summing nodes in phase 2) and the outputs keep an
 # empty track or trunk on each side, which keeps their coupling to other nets small.
-SPACED = {"SUMP", "SUMN", "TOPP", "TOPN", "OUTP", "OUTN"}
+SPACED = {"SUMP", "SUMN", "TOPP", "TOPN", "OUTP", "OUTN", "CMC", "CMREF"}
+# The common-mode control node and its reference are high-impedance, so they get VSS either
+# side instead. Next to a Cs1 bottom plate they picked up a kick every phase.
+LOCAL = {"FOLDP", "FOLDN", "SINKP", "SINKN", "TAIL", "RTAIL", "XNP", "XNN", "XPP", "XPN"}
 FINGER_GAP = 0.38
 GATE_BAR = (0.18, 0.62)      # poly bar above the fingers, from the finger top
 SOURCE_BAR = (-0.77, -0.44)  # Metal2 below the fingers
 
 
-def draw_device(d, device, x, y):
-    """One transistor with its terminal bars; returns its width and the (x, y, net) of each stub foot."""
+def draw_device(d, device, x, y, flip=False):
+    """One transistor with its terminal bars; returns its width and the (x, y, net) of each stub foot.
+
+    A flipped device is mirrored about y, with its gate below and its source above.
+    """
     name, kind, w, l, fingers, drain, gate, source = device
     finger_w = w / fingers
     pitch = l + FINGER_GAP
-    d.place(kind, {"w": f"{w:g}u", "l": f"{l:g}u", "ng": fingers}, x, y)
+    sign = -1.0 if flip else 1.0
+    at = lambda dy: y + sign * dy
+    pcell = d.layout.create_cell(kind, "SG13_dev", {"w": f"{w:g}u", "l": f"{l:g}u", "ng": fingers})
+    d.cell.insert(db.DCellInstArray(pcell.cell_index(), db.DCplxTrans(1.0, 0, flip, x, y)))
     strips = [x + 0.15 + k * pitch for k in range(fingers + 1)]
     polys = [x + 0.34 + k * pitch + l / 2 for k in range(fingers)]
     width = strips[-1] + 0.1 - x
     stubs = [x + width + 0.45 + STUB_PITCH * k for k in range(3)]
-    top = y + finger_w
+    top = finger_w
 
     # gate: poly bar, one contact a finger, Metal1 and Metal2 bars
-    d.box("Gat", min(polys) - max(l, 0.3) / 2, top + GATE_BAR[0], max(polys) + max(l, 0.3) / 2, top + GATE_BAR[1])
+    half = max(l, 0.3) / 2
+    d.box("Gat", min(polys) - half, at(top + GATE_BAR[0]), max(polys) + half, at(top + GATE_BAR[1]))
     for xp in polys:
-        d.via("Cont", xp, top + 0.44, 0.16)
-    d.box("M1", min(polys) - 0.2, top + 0.31, max(polys) + 0.2, top + 0.57)
-    d.via("V1", polys[0], top + 0.44, 0.19)
-    d.box("M2", polys[0] - 0.15, top + 0.30, stubs[0] + 0.15, top + 0.60)
+        d.via("Cont", xp, at(top + 0.44), 0.16)
+    d.box("M1", min(polys) - 0.2, at(top + 0.31), max(polys) + 0.2, at(top + 0.57))
+    d.via("V1", polys[0], at(top + 0.44), 0.19)
+    d.box("M2", polys[0] - 0.15, at(top + 0.30), stubs[0] + 0.15, at(top + 0.60))
 
     # drain in the middle of the odd strips, source below the even ones
-    ym = y + finger_w / 2
+    middle = finger_w / 2
+    source_via = (SOURCE_BAR[0] + SOURCE_BAR[1]) / 2
     for k, xs in enumerate(strips):
         if k % 2:
-            d.box("M1", xs - 0.145, ym - 0.17, xs + 0.145, ym + 0.17)
-            d.via("V1", xs, ym, 0.19)
+            d.box("M1", xs - 0.145, at(middle - 0.17), xs + 0.145, at(middle + 0.17))
+            d.via("V1", xs, at(middle), 0.19)
         else:
-            d.box("M1", xs - 0.08, y + SOURCE_BAR[0], xs + 0.08, y)
-            d.box("M1", xs - 0.145, y + SOURCE_BAR[0], xs + 0.145, y + SOURCE_BAR[1] + 0.04)
-            d.via("V1", xs, y + (SOURCE_BAR[0] + SOURCE_BAR[1]) / 2 + 0.02, 0.19)
-    d.box("M2", strips[1] - 0.15, ym - 0.15, stubs[1] + 0.15, ym + 0.15)
-    d.box("M2", strips[0] - 0.15, y + SOURCE_BAR[0], stubs[2] + 0.15, y + SOURCE_BAR[1])
+            d.box("M1", xs - 0.08, at(SOURCE_BAR[0]), xs + 0.08, at(0))
+            d.box("M1", xs - 0.145, at(SOURCE_BAR[0]), xs + 0.145, at(SOURCE_BAR[1] + 0.04))
+            d.via("V1", xs, at(source_via + 0.02), 0.19)
+    d.box("M2", strips[1] - 0.15, at(middle - 0.15), stubs[1] + 0.15, at(middle + 0.15))
+    d.box("M2", strips[0] - 0.15, at(SOURCE_BAR[0]), stubs[2] + 0.15, at(SOURCE_BAR[1]))
 
-    feet = [(stubs[0], top + 0.45, gate), (stubs[1], ym, drain),
-            (stubs[2], y + (SOURCE_BAR[0] + SOURCE_BAR[1]) / 2, source)]
+    # A flipped row reaches its channel by Metal2 from the bar ends, so that its stubs
+    # never meet the Metal4 stubs of the row it faces.
+    layer = "M2" if flip else "M4"
+    feet = [(stubs[0], at(top + 0.45), gate, layer), (stubs[1], at(middle), drain, layer),
+            (stubs[2], at(source_via), source, layer)]
     return stubs[2] + 0.4 - x, feet
 
 
 def draw_stub(d, x, y_foot, y_track):
-    """Metal2 bar end up through Metal3 to a Metal4 stub that lands on a Metal3 track."""
+    """Metal2 bar end through Metal3 to a Metal4 stub that lands on a Metal3 track."""
     d.via("V2", x, y_foot, 0.19)
     d.box("M3", x - 0.2, y_foot - 0.2, x + 0.2, y_foot + 0.2)
     d.via("V3", x, y_foot, 0.19)
@@ -232,45 +247,82 @@ def spaced_order(nets):
     return order
 
 
-def draw_row(d, devices, x0, y0, kind):
-    """A row of one device kind with its tap and channel; returns the channel's nets and its top."""
+def draw_devices(d, devices, x0, y0, kind, flip=False):
+    """A row of one device kind with its tap strip; returns the stub feet and the row's height."""
     feet = []
     x = x0
     height = max(w / f for _, _, w, _, f, *_ in devices)
     for device in devices:
-        width, device_feet = draw_device(d, device, x, y0)
+        width, device_feet = draw_device(d, device, x, y0, flip)
         feet += device_feet
         x += width + 0.6
-    row_right = x
+    length = x - x0
 
-    # tap strip under the row
-    tap_y = y0 - 2.2
+    # tap strip on the far side of the sources
+    sign = -1.0 if flip else 1.0
+    at = lambda dy: y0 + sign * dy
     if kind == "nmos":
-        d.place("ptap1", {"w": f"{row_right - x0:.2f}u", "l": "0.3u"}, x0, tap_y)
-        tap_net, tap_mid = "VSS", tap_y + 0.15
+        d.place("ptap1", {"w": f"{length:.2f}u", "l": "0.3u"}, x0, min(at(-2.2), at(-1.9)))
+        tap_net, tap_mid = "VSS", at(-2.05)
     else:
-        d.place("ntap1", {"w": f"{row_right - x0:.2f}u", "l": "1u"}, x0, tap_y - 0.7)
-        tap_net, tap_mid = "VDD", tap_y - 0.2
-        d.box("NW", x0 - 0.6, tap_y - 1.2, row_right + 0.6, y0 + height + 0.9)
+        d.place("ntap1", {"w": f"{length:.2f}u", "l": "1u"}, x0, min(at(-2.9), at(-1.9)))
+        tap_net, tap_mid = "VDD", at(-2.4)
+        d.box("NW", x0 - 0.6, at(-3.4), x0 + length + 0.6, at(height + 0.9))
     d.via("V1", x0 + 0.5, tap_mid, 0.19)
-    d.box("M2", x0 + 0.35, tap_mid - 0.15, x0 + 0.65, y0 + SOURCE_BAR[0] - 0.5)
-    feet.append((x0 + 0.5, y0 + SOURCE_BAR[0] - 0.65, tap_net))
-    d.box("M2", x0 + 0.35, y0 + SOURCE_BAR[0] - 0.8, x0 + 0.65, y0 + SOURCE_BAR[0] - 0.5)
+    if flip:
+        d.box("M2", x0 - 0.65, tap_mid - 0.15, x0 + 0.65, tap_mid + 0.15)
+        feet.append((x0 - 0.5, tap_mid, tap_net, "M2"))
+    else:
+        foot = at(SOURCE_BAR[0] - 0.65)
+        d.box("M2", x0 + 0.35, tap_mid - 0.15, x0 + 0.65, foot + 0.15)
+        feet.append((x0 + 0.5, foot, tap_net, "M4"))
+    return feet, height
 
-    # channel above the row
-    nets = spaced_order(sorted({net for _, _, net in feet}))
-    channel_y = y0 + height + 1.4
+
+def draw_channel(d, feet, y_channel, x_min):
+    """Metal3 tracks from y_channel up, one a net, with every foot's stub; returns the tracks.
+
+    A track is (net, y, x_left, x_right), with x_right None where it runs on to a trunk.
+    Nets that stay in the channel end at their last foot.
+    """
+    nets = spaced_order(sorted({net for _, _, net, _ in feet}))
     track_at = {}
     for k, net in enumerate(nets):
         if net:
-            track_at.setdefault(net, []).append(channel_y + TRACK_PITCH * k)
-    for xf, yf, net in feet:
-        draw_stub(d, xf, yf, track_at[net][0])
-    left = {}
-    for xf, _, net in feet:
-        left[net] = min(left.get(net, xf), xf)
-    tracks = [(net, y, left.get(net, x0)) for net, ys in track_at.items() for y in ys]
-    return tracks, channel_y + TRACK_PITCH * len(nets)
+            track_at[net] = y_channel + TRACK_PITCH * k
+    for xf, yf, net, layer in feet:
+        if layer == "M4":
+            draw_stub(d, xf, yf, track_at[net])
+        else:
+            yt = track_at[net]
+            d.box("M2", xf - 0.15, min(yf, yt) - 0.15, xf + 0.15, max(yf, yt) + 0.15)
+            d.via("V2", xf, yt, 0.19)
+    tracks = []
+    for net, y in track_at.items():
+        xs = [xf for xf, _, n, _ in feet if n == net]
+        local = net in LOCAL and net not in PORTS
+        tracks.append((net, y, min(xs), max(xs) if local else None))
+    return tracks, y_channel + TRACK_PITCH * len(nets)
+
+
+def draw_row(d, devices, x0, y0, kind):
+    """A device row with its channel above; returns the tracks and the channel's top."""
+    feet, height = draw_devices(d, devices, x0, y0, kind)
+    return draw_channel(d, feet, y0 + height + 1.4, x0)
+
+
+def draw_facing_rows(d, lower, upper, x0, y0):
+    """An NMOS row and a flipped PMOS row above it, sharing the channel between them."""
+    feet, height = draw_devices(d, lower, x0, y0, "nmos")
+    y_channel = y0 + height + 1.4
+    # the upper row's feet are known only after it is placed, so place it first at a guess
+    # of the channel height and lay the channel out between
+    upper_nets = {n for device in upper for n in device[5:]} | {"VDD"}
+    count = len(spaced_order(sorted({net for _, _, net, _ in feet} | upper_nets)))
+    y_upper = y_channel + TRACK_PITCH * count + 1.0 + max(w / f for _, _, w, _, f, *_ in upper)
+    upper_feet, upper_height = draw_devices(d, upper, x0, y_upper, "pmos", flip=True)
+    tracks, _ = draw_channel(d, feet + upper_feet, y_channel, x0)
+    return tracks, y_upper + 3.4
 
 
 # Switches, CMFB and reference replica, and the amplifier, from cells/integrator1.spice and
@@ -282,6 +334,12 @@ SWITCHES = [
     ("XMDP2", "nmos", 10, 0.13, 2, "XNP", "DB", "VREFN"),
     ("XMDN1", "nmos", 10, 0.13, 2, "BOTN", "P2D", "XNN"),
     ("XMDN2", "nmos", 10, 0.13, 2, "XNN", "D", "VREFN"),
+    ("XMTP1", "nmos", 5, 0.13, 1, "TOPP", "P1X", "VCM"),
+    ("XMTN1", "nmos", 5, 0.13, 1, "TOPN", "P1X", "VCM"),
+    ("XMTP2", "nmos", 10, 0.13, 2, "TOPP", "P2X", "SUMN"),
+    ("XMTN2", "nmos", 10, 0.13, 2, "TOPN", "P2X", "SUMP"),
+    ("XMZP", "nmos", 2, 0.13, 1, "SUMN", "RST", "OUTP"),
+    ("XMZN", "nmos", 2, 0.13, 1, "SUMP", "RST", "OUTN"),
     ("XMQP", "nmos", 1, 0.13, 1, "OUTP", "PD", "VSS"),
     ("XMQN", "nmos", 1, 0.13, 1, "OUTN", "PD", "VSS"),
     ("XMQC", "nmos", 1, 0.13, 1, "CMC", "PD", "VSS"),
@@ -293,8 +351,11 @@ SWITCHES = [
     ("XMRN4", "nmos", 0.3, 0.13, 1, "RTN", "P2X", "VCM"),
     ("XMRP5", "nmos", 0.3, 0.13, 1, "RBP", "P2D", "CMREF"),
     ("XMRN5", "nmos", 0.3, 0.13, 1, "RBN", "P2D", "CMREF"),
+    ("XMC3", "nmos", 5, 0.5, 1, "RFOLD", "VCM", "RTAIL"),
+    ("XMC4", "nmos", 5, 1, 1, "RTAIL", "VBN", "VSS"),
+    ("XMC5", "nmos", 5, 1, 1, "CMREF", "CMREF", "VSS"),
 ]
-PMOS = [
+PMOS_SWITCHES = [
     ("XMDP3", "pmos", 20, 0.13, 4, "BOTP", "P2DB", "XPP"),
     ("XMDP4", "pmos", 20, 0.13, 4, "XPP", "DB", "VREFP"),
     ("XMDN3", "pmos", 20, 0.13, 4, "BOTN", "P2DB", "XPN"),
@@ -303,54 +364,56 @@ PMOS = [
     ("XMRN2", "pmos", 1, 0.13, 1, "RTN", "P1DB", "OUTN"),
     ("XMC1", "pmos", 10, 1, 2, "RFOLD", "VBP", "VDD"),
     ("XMC2", "pmos", 5, 0.7, 1, "CMREF", "VBPC", "RFOLD"),
-    ("XM4", "pmos", 80, 1, 16, "FOLDP", "VBP", "VDD"),
-    ("XM5", "pmos", 80, 1, 16, "FOLDN", "VBP", "VDD"),
-    ("XM6", "pmos", 40, 0.7, 8, "OUTP", "VBPC", "FOLDP"),
-    ("XM7", "pmos", 40, 0.7, 8, "OUTN", "VBPC", "FOLDN"),
 ]
 # Input pair as four units a side in common centroid (ABBAABBA), with a dummy at each end
 PAIR_A = ("XM1", "nmos", 10, 0.5, 2, "FOLDN", "SUMP", "TAIL")
 PAIR_B = ("XM2", "nmos", 10, 0.5, 2, "FOLDP", "SUMN", "TAIL")
 PAIR_DUMMY = ("XMDUM", "nmos", 10, 0.5, 2, "VSS", "VSS", "VSS")
-PAIR = [PAIR_DUMMY] + [PAIR_A, PAIR_B, PAIR_B, PAIR_A] * 2 + [PAIR_DUMMY] + [
+OTA_LOWER = [PAIR_DUMMY] + [PAIR_A, PAIR_B, PAIR_B, PAIR_A] * 2 + [PAIR_DUMMY] + [
     ("XM3", "nmos", 80, 1, 16, "TAIL", "VBN", "VSS"),
-    ("XMZN", "nmos", 2, 0.13, 1, "SUMP", "RST", "OUTN"),
-    ("XMZP", "nmos", 2, 0.13, 1, "SUMN", "RST", "OUTP"),
-    ("XMTN2", "nmos", 10, 0.13, 2, "TOPN", "P2X", "SUMP"),
-    ("XMTP2", "nmos", 10, 0.13, 2, "TOPP", "P2X", "SUMN"),
-    ("XMTN1", "nmos", 5, 0.13, 1, "TOPN", "P1X", "VCM"),
-    ("XMTP1", "nmos", 5, 0.13, 1, "TOPP", "P1X", "VCM"),
-]
-SINKS = [
     ("XM8", "nmos", 40, 0.7, 8, "OUTP", "VBNC", "SINKP"),
-    ("XM9", "nmos", 40, 0.7, 8, "OUTN", "VBNC", "SINKN"),
     ("XM10", "nmos", 40, 1, 8, "SINKP", "CMC", "VSS"),
     ("XM11", "nmos", 40, 1, 8, "SINKN", "CMC", "VSS"),
-    ("XMC3", "nmos", 5, 0.5, 1, "RFOLD", "VCM", "RTAIL"),
-    ("XMC4", "nmos", 5, 1, 1, "RTAIL", "VBN", "VSS"),
-    ("XMC5", "nmos", 5, 1, 1, "CMREF", "CMREF", "VSS"),
+    ("XM9", "nmos", 40, 0.7, 8, "OUTN", "VBNC", "SINKN"),
+]
+OTA_UPPER = [
+    ("XM4", "pmos", 80, 1, 16, "FOLDP", "VBP", "VDD"),
+    ("XM6", "pmos", 40, 0.7, 8, "OUTP", "VBPC", "FOLDP"),
+    ("XM7", "pmos", 40, 0.7, 8, "OUTN", "VBPC", "FOLDN"),
+    ("XM5", "pmos", 80, 1, 16, "FOLDN", "VBP", "VDD"),
 ]
 PORTS = ["VINP", "VINN", "GATEP", "GATEN", "VREFP", "VREFN", "OUTP", "OUTN", "P1X", "P2X",
          "P1D", "P1DB", "P2D", "P2DB", "D", "DB", "RST", "PD", "VBN", "VBNC", "VBP", "VBPC",
          "VCM", "VDD", "VSS"]
 TRUNK_PITCH = 0.6
-TRUNKS_X = 112.0
+TRUNKS_X = 116.0
 ROW_GAP = 4.0
 
 
 def draw_trunks(d, tracks):
     """Metal4 trunks right of the rows and the array, and every track out to its trunk."""
-    order = spaced_order(sorted({net for net, _, _ in tracks}))
-    x_of = {net: TRUNKS_X + 0.3 + TRUNK_PITCH * k for k, net in enumerate(order) if net}
+    trunked = [t for t in tracks if t[3] is None]
+    for net, y, x_left, x_right in tracks:
+        if x_right is not None:
+            d.box("M3", x_left - 0.3, y - TRACK_W / 2, x_right + 0.3, y + TRACK_W / 2)
+    tracks = [(net, y, x_left) for net, y, x_left, _ in trunked]
+    order = spaced_order(sorted({net for net, _, _ in tracks} - {"VSS"}) + ["VSS"])
+    x_of = {}
+    for k, net in enumerate(order):
+        if net:
+            x_of.setdefault(net, []).append(TRUNKS_X + 0.3 + TRUNK_PITCH * k)
 
+    # a VSS track runs to the last VSS trunk and ties to each one on its way
     for net, y, x_left in tracks:
-        d.box("M3", x_left - 0.3, y - TRACK_W / 2, x_of[net] + 0.2, y + TRACK_W / 2)
-        d.via("V3", x_of[net], y, 0.19)
-    for net, x in x_of.items():
+        d.box("M3", x_left - 0.3, y - TRACK_W / 2, x_of[net][-1] + 0.2, y + TRACK_W / 2)
+        for x in x_of[net]:
+            d.via("V3", x, y, 0.19)
+    for net, xs in x_of.items():
         ys = [y for n, y, _ in tracks if n == net]
-        d.box("M4", x - 0.15, min(ys) - 0.2, x + 0.15, max(max(ys) + 0.2, min(ys) + 0.5))
+        for x in xs:
+            d.box("M4", x - 0.15, min(ys) - 0.2, x + 0.15, max(max(ys) + 0.2, min(ys) + 0.5))
         if net in PORTS:
-            y = min(ys)
+            x, y = xs[0], min(ys)
             d.cell.shapes(d.index["M4pin"]).insert(db.DBox(x - 0.15, y - 0.15, x + 0.15, y + 0.15))
             d.label("M4", x, y, net)
 
@@ -367,10 +430,12 @@ def main():
 
     tracks = []
     y = 3.0
-    for devices, kind in ((SWITCHES, "nmos"), (PMOS, "pmos"), (SINKS, "nmos"), (PAIR, "nmos")):
+    for devices, kind in ((SWITCHES, "nmos"), (PMOS_SWITCHES, "pmos")):
         row_tracks, y_top = draw_row(d, devices, 0.0, y, kind)
         tracks += row_tracks
         y = y_top + ROW_GAP + (1.0 if kind == "nmos" else 0.0)
+    row_tracks, y = draw_facing_rows(d, OTA_LOWER, OTA_UPPER, 0.0, y + 1.0)
+    tracks += row_tracks
     tracks += draw_array(d, y + 1.0)
     draw_trunks(d, tracks)
 
