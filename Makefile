@@ -8,8 +8,9 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 SEQUENCER := build/sequencer
 CONFIG := signoff/kavnotch.toml
+DRAWN := signoff/integrator1.toml
 
-.PHONY: all sequencer cosim layout check test signoff settle-cm clean
+.PHONY: all sequencer cosim layout check test signoff crossings settle-cm clean
 
 all: sequencer cosim layout
 
@@ -47,8 +48,14 @@ check: test signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
+# Both configurations run whole, and each one's verdict counts, so a failing first run
+# still lets the second one print its report.
 signoff: all
-	signoff run $(CONFIG)
+	status=0; signoff run $(CONFIG) || status=$$?; signoff run $(DRAWN) || status=$$?; exit $$status
+
+# Each block's shortest bench at the crossings of the ranges (outside CI, doc/corners.rst)
+crossings: all
+	signoff run corners/crossings.toml
 
 # Integrator 1 with the input common mode 50 mV either side of the references' (outside CI)
 settle-cm: all
