@@ -15,17 +15,19 @@ from kavnotch.transfer import figures
 
 PERIOD = 1.0 / CLOCK_HZ
 
-# Input (full scale) and decision of each fitted cycle. The pattern was picked from
-# seeded random draws for the best-conditioned fits with both states within 0.6 of
-# full scale on the design coefficients.
-INPUT = [0.2, 0.4, -0.4, -0.4, 0.2, 0.2, -0.2, -0.4, -0.4, 0.4]
-DECISION = [1, -1, -1, -1, -1, 1, 1, 1, -1, 1]
+# Input (full scale) and decision of each fitted cycle. The pattern is the best-conditioned
+# of 300000 seeded random draws for all three fits, leak terms included, with both states
+# within 0.6 of full scale on the design coefficients.
+INPUT = [-0.2, 0.0, 0.4, 0.2, -0.4, -0.4, -0.4, 0.4]
+DECISION = [1, -1, -1, -1, -1, 1, 1, 1]
 
-# PD falls at the end of cycle 1 and RST in phase 1 of FIRST_CYCLE, after which the
-# bias is within a few percent. Cycle k has phase 1 from (k - 1/2) to k clock periods.
+# Cycle k has phase 1 from k - 1/2 to k clock periods. PD falls a quarter period in and RST
+# in phase 1 of FIRST_CYCLE. The bias is then still a few percent short at ss_hot, which
+# moved the tt figures by under 0.2 dB against a start two cycles later.
 PD_RELEASE = 0.25
-FIRST_CYCLE = 5
+FIRST_CYCLE = 4
 SAMPLE_LEAD = 0.2e-9
+DECISION_DELAY = 0.4e-9
 EDGE = 200e-12
 
 NODES = ["v(v1p)", "v(v1n)", "v(v2p)", "v(v2n)", "v(xq.yp)", "v(xq.yn)"]
@@ -65,15 +67,16 @@ def sample_times():
     return cycles * PERIOD - SAMPLE_LEAD
 
 
-def deck(header, netlist, vdd, vcm, vref, options="", step="1n"):
+def deck(header, netlist, vdd, vcm, vref):
     # the input moves early in phase 2, with the bootstrapped switches open
     input_times = [(FIRST_CYCLE + n - 1) * PERIOD + 3e-9 for n in range(len(INPUT))]
     half = [0.5 * vref * u for u in INPUT]
     vinp = steps([vcm + h for h in half], input_times, vcm)
     vinn = steps([vcm - h for h in half], input_times, vcm)
 
-    # D moves 2 ns into phase 1, while the DAC switches are open
-    decision_times = [(FIRST_CYCLE + n - 0.5) * PERIOD + 2e-9 for n in range(len(INPUT))]
+    # D moves when the quantizer's own decision does, half a nanosecond after CLK falls
+    # and before the delayed phase 2 closes the DAC switches
+    decision_times = [(FIRST_CYCLE + n) * PERIOD + DECISION_DELAY for n in range(len(INPUT))]
     high = [vdd if d > 0 else 0.0 for d in DECISION]
     d = steps(high, decision_times, high[0])
     db = steps([vdd - h for h in high], decision_times, vdd - high[0])
@@ -124,8 +127,9 @@ XQ v1p v1n v2p v2n vinp vinn gatep gaten strobe p1d p1db p2d p2db p2dx pd dq dqb
 + quantizer
 
 {wires}
-{options}
-.tran {step} {stop_time():.6e}
+
+* At a 2 ns step the ss_cold suppression moved by about 0.5 dB against reltol = 1e-4, at 1 ns by under 0.1 dB.
+.tran 1n {stop_time():.6e}
 
 .control
 set num_threads=1
@@ -192,11 +196,9 @@ def measure():
     loop = fit.loop
     values = {
         "a1": loop.a1, "b1": loop.b1, "c1": loop.c1, "b2": loop.b2,
-        "k1": loop.k1, "k2": loop.k2, "b3": loop.b3,
+        "k1": loop.k1, "k2": loop.k2, "b3": loop.b3, "p1": loop.p1, "p2": loop.p2,
         "quantizer_gain": fit.gain,
         "offset_pct_fs": fit.offset_pct_fs,
-        "integrator2_offset_pct_fs": 100.0 * fit.offsets[1],
-        "quantizer_offset_pct_fs": 100.0 * fit.offsets[2] / fit.gain,
         "fit_residual_pct_fs": 100.0 * max(fit.residuals),
     }
     values.update(figures(loop))
@@ -206,7 +208,7 @@ def measure():
 def main():
     try:
         values = measure()
-    except (RecordError, ValueError) as error:
+    except (RecordError, ValueError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)
     for name, value in values.items():

@@ -7,7 +7,7 @@ import numpy as np
 from .measure import RecordError
 from .transfer import DESIGN_B3, Loop
 
-# A fit needs a few more cycles than its widest equation has unknowns (four).
+# The widest fit has four unknowns, and a fit needs a few cycles beyond that.
 MIN_CYCLES = 6
 
 
@@ -20,8 +20,8 @@ class Fit:
 
     @property
     def offset_pct_fs(self):
-        """Input-referred offset of the loop, from integrator 1, in percent of full scale."""
-        return 100.0 * self.offsets[0] / self.loop.b1
+        """Input-referred offset of the linear loop in percent of full scale."""
+        return 100.0 * self.loop.input_offset(*self.offsets)
 
 
 def _solve(name, regressors, target):
@@ -33,39 +33,45 @@ def _solve(name, regressors, target):
     return solution, float(np.sqrt(np.mean(residual**2)))
 
 
+def _checked(name, values, size):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1:
+        raise RecordError(f"{name} is not a one-dimensional record")
+    if values.size != size:
+        raise RecordError(f"{name} holds {values.size} samples, expected {size}")
+    if not np.all(np.isfinite(values)):
+        raise RecordError(f"{name} holds a value that is not finite")
+    return values
+
+
 def fit_loop(v1, v2, y, u, d):
     """Least-squares coefficients from one record, all in full-scale units.
 
-    v1 and v2 hold the integrator outputs at the end of phase 1 of cycles 0 to N, and
+    v1 and v2 are the integrator outputs at the end of phase 1 of cycles 0 to N, and
     y, u and d the summing-node voltage, input and decision of cycles 0 to N - 1.
-    The quantizer gain g is fitted and then taken out at b3 = 1.846.
+    The quantizer's gain g is fitted with k1, k2 and b3 and then taken out at the
+    design scale, b3 = 1.846.
     """
-    arrays = {}
-    for name, values in (("v1", v1), ("v2", v2), ("y", y), ("u", u), ("d", d)):
-        values = np.asarray(values, dtype=float)
-        if values.ndim != 1:
-            raise RecordError(f"{name} is not a one-dimensional record")
-        if not np.all(np.isfinite(values)):
-            raise RecordError(f"{name} holds a value that is not finite")
-        arrays[name] = values
-    cycles = arrays["u"].size
+    cycles = np.size(u)
     if cycles < MIN_CYCLES:
         raise RecordError(f"the record holds {cycles} cycles, the fit needs {MIN_CYCLES}")
-    for name, size in (("v1", cycles + 1), ("v2", cycles + 1), ("y", cycles), ("d", cycles)):
-        if arrays[name].size != size:
-            raise RecordError(f"{name} holds {arrays[name].size} samples, expected {size}")
-    if not np.all(np.abs(arrays["d"]) == 1):
+    u = _checked("u", u, cycles)
+    d = _checked("d", d, cycles)
+    y = _checked("y", y, cycles)
+    v1 = _checked("v1", v1, cycles + 1)
+    v2 = _checked("v2", v2, cycles + 1)
+    if not np.all(np.abs(d) == 1):
         raise RecordError("d holds values other than -1 and +1")
 
-    v1, v2, y, u, d = (arrays[k] for k in ("v1", "v2", "y", "u", "d"))
-    now = slice(0, cycles)
-
-    (b1, minus_a1, o1), r1 = _solve("integrator 1", [u, d], np.diff(v1))
-    (c1, b2, o2), r2 = _solve("integrator 2", [v1[now], u], np.diff(v2))
-    (q1, q2, q3, o3), r3 = _solve("quantizer", [v1[now], v2[now], u], y)
-    if q3 == 0:
-        raise RecordError("the quantizer shows no input path")
+    # integrator leaks are fitted as p - 1
+    (b1, minus_a1, leak1, o1), r1 = _solve("integrator 1", [u, d, v1[:-1]], np.diff(v1))
+    (c1, b2, leak2, o2), r2 = _solve("integrator 2", [v1[:-1], u, v2[:-1]], np.diff(v2))
+    (q1, q2, q3, o3), r3 = _solve("quantizer", [v1[:-1], v2[:-1], u], y)
+    if abs(q3) < 1e-9:
+        raise RecordError("the summing node shows no input path")
 
     scale = DESIGN_B3 / q3
-    loop = Loop(a1=-minus_a1, b1=b1, c1=c1, b2=b2, k1=q1 * scale, k2=q2 * scale, b3=DESIGN_B3)
-    return Fit(loop=loop, gain=float(1.0 / scale), offsets=(o1, o2, o3), residuals=(r1, r2, r3))
+    loop = Loop(a1=-minus_a1, b1=b1, c1=c1, b2=b2, k1=q1 * scale, k2=q2 * scale,
+                b3=DESIGN_B3, p1=1.0 + leak1, p2=1.0 + leak2)
+    return Fit(loop=loop, gain=float(q3 / DESIGN_B3), offsets=(o1, o2, o3 * scale),
+               residuals=(r1, r2, r3))

@@ -1,14 +1,4 @@
-"""Signal and noise transfer of the linear loop built from its difference equations.
-
-The loop is taken with a quantizer of gain 1 at the design scale b3 = 1.846, where
-d[n] = y[n] + e[n]. We close it in state space from the three difference equations
-
-    v1[n+1] = v1[n] + b1 u[n] - a1 d[n]
-    v2[n+1] = v2[n] + c1 v1[n] + b2 u[n]
-    y[n]    = k1 v1[n] + k2 v2[n] + b3 u[n]
-
-so a coefficient of either sign enters exactly as the circuit has it.
-"""
+"""Signal and noise transfer of the linear loop, closed from its difference equations."""
 
 from dataclasses import dataclass
 
@@ -27,6 +17,16 @@ GRID_POINTS = 4001
 
 @dataclass(frozen=True)
 class Loop:
+    """Coefficients of the three difference equations, in full-scale units.
+
+        v1[n+1] = p1 v1[n] + b1 u[n] - a1 d[n]
+        v2[n+1] = p2 v2[n] + c1 v1[n] + b2 u[n]
+        y[n]    = k1 v1[n] + k2 v2[n] + b3 u[n]
+
+    The quantizer is taken at gain 1 (d = y + e) at the design scale b3 = 1.846. Every
+    coefficient enters with the sign that it has, so a sign slip in the circuit shows.
+    """
+
     a1: float
     b1: float
     c1: float
@@ -34,6 +34,8 @@ class Loop:
     k1: float
     k2: float
     b3: float
+    p1: float = 1.0
+    p2: float = 1.0
 
     @classmethod
     def design(cls):
@@ -42,7 +44,7 @@ class Loop:
 
     def matrices(self):
         """Closed-loop state matrices (A, B_u, B_e) and output row and feedthrough."""
-        step = np.array([[1.0, 0.0], [self.c1, 1.0]])
+        step = np.array([[self.p1, 0.0], [self.c1, self.p2]])
         input_gain = np.array([self.b1, self.b2])
         feedback = np.array([-self.a1, 0.0])
         output = np.array([self.k1, self.k2])
@@ -71,6 +73,13 @@ class Loop:
 
     def poles(self):
         return np.linalg.eigvals(self.matrices()[0])
+
+    def input_offset(self, o1, o2, o3):
+        """Offset at the input that o1, o2 (integrators) and o3 (quantizer) amount to at DC."""
+        a, _, b_e, c, _ = self.matrices()
+        states = np.linalg.solve(np.eye(2) - a, np.array([o1, o2]) + b_e * o3)
+        decision = c @ states + o3
+        return float(decision / self.transfers(0.0)[0][0].real)
 
 
 def _db(x):
