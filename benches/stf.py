@@ -9,7 +9,7 @@ import numpy as np
 
 from kavnotch.bench import CLOCK_HZ, run_dir, supply
 from kavnotch.coefficients import fit_loop
-from kavnotch.measure import RecordError
+from kavnotch.measure import RecordError, sample_bits
 from kavnotch.records import read_table
 from kavnotch.transfer import figures
 
@@ -30,7 +30,7 @@ SAMPLE_LEAD = 0.2e-9
 DECISION_DELAY = 0.4e-9
 EDGE = 200e-12
 
-NODES = ["v(v1p)", "v(v1n)", "v(v2p)", "v(v2n)", "v(xq.yp)", "v(xq.yn)"]
+NODES = ["v(v1p)", "v(v1n)", "v(v2p)", "v(v2n)", "v(xq.yp)", "v(xq.yn)", "v(dq)"]
 
 # wire loads of the macro's top level
 WIRES = [
@@ -161,8 +161,9 @@ def simulate(directory, text):
     return seconds
 
 
-def sample(path, vref):
-    """States and summing-node voltage at the end of each phase 1, in full-scale units."""
+def sample(path, vref, vdd):
+    """States and summing-node voltage at the end of each phase 1, in full-scale units,
+    and the quantizer's own decision of the cycle before (+1/-1)."""
     w = read_table(path, ["time"] + NODES)
     t = w["time"]
     times = sample_times()
@@ -174,7 +175,8 @@ def sample(path, vref):
     v1 = at("v(v1p)", "v(v1n)")
     v2 = at("v(v2p)", "v(v2n)")
     y = at("v(xq.yp)", "v(xq.yn)")[:-1]
-    return v1, v2, y
+    previous = 2.0 * sample_bits(t, w["v(dq)"], times[:-1], vdd) - 1.0
+    return v1, v2, y, previous
 
 
 def measure():
@@ -191,13 +193,14 @@ def measure():
     seconds = simulate(directory, deck(header, netlist, vdd, vcm, vref))
     print(f"ngspice took {seconds:.1f} s of CPU", file=sys.stderr)
 
-    v1, v2, y = sample(os.path.join(directory, "stf.dat"), vref)
-    fit = fit_loop(v1, v2, y, INPUT, DECISION)
+    v1, v2, y, previous = sample(os.path.join(directory, "stf.dat"), vref, vdd)
+    fit = fit_loop(v1, v2, y, INPUT, DECISION, previous)
     loop = fit.loop
     values = {
         "a1": loop.a1, "b1": loop.b1, "c1": loop.c1, "b2": loop.b2,
         "k1": loop.k1, "k2": loop.k2, "b3": loop.b3, "p1": loop.p1, "p2": loop.p2,
         "quantizer_gain": fit.gain,
+        "decision_memory": fit.memory,
         "offset_pct_fs": fit.offset_pct_fs,
         "fit_residual_pct_fs": 100.0 * max(fit.residuals),
     }

@@ -7,7 +7,7 @@ import numpy as np
 from .measure import RecordError
 from .transfer import DESIGN_B3, Loop
 
-# The widest fit has four unknowns, and a fit needs a few cycles beyond that.
+# The widest fit has five unknowns, and a fit needs a cycle beyond that.
 MIN_CYCLES = 6
 
 
@@ -17,6 +17,7 @@ class Fit:
     gain: float
     offsets: tuple
     residuals: tuple
+    memory: float = 0.0
 
     @property
     def offset_pct_fs(self):
@@ -44,13 +45,14 @@ def _checked(name, values, size):
     return values
 
 
-def fit_loop(v1, v2, y, u, d):
+def fit_loop(v1, v2, y, u, d, previous=None):
     """Least-squares coefficients from one record, all in full-scale units.
 
     v1 and v2 are the integrator outputs at the end of phase 1 of cycles 0 to N, and
     y, u and d the summing-node voltage, input and decision of cycles 0 to N - 1.
     The quantizer's gain g is fitted with k1, k2 and b3 and then taken out at the
-    design scale, b3 = 1.846.
+    design scale, b3 = 1.846. If the quantizer's own previous decisions are given, the
+    summing node's memory of them is fitted too and left out of the loop.
     """
     cycles = np.size(u)
     if cycles < MIN_CYCLES:
@@ -62,11 +64,17 @@ def fit_loop(v1, v2, y, u, d):
     v2 = _checked("v2", v2, cycles + 1)
     if not np.all(np.abs(d) == 1):
         raise RecordError("d holds values other than -1 and +1")
+    terms = [v1[:-1], v2[:-1], u]
+    if previous is not None:
+        previous = _checked("previous", previous, cycles)
+        if not np.all(np.abs(previous) == 1):
+            raise RecordError("previous holds values other than -1 and +1")
+        terms.append(previous)
 
     # integrator leaks are fitted as p - 1
     (b1, minus_a1, leak1, o1), r1 = _solve("integrator 1", [u, d, v1[:-1]], np.diff(v1))
     (c1, b2, leak2, o2), r2 = _solve("integrator 2", [v1[:-1], u, v2[:-1]], np.diff(v2))
-    (q1, q2, q3, o3), r3 = _solve("quantizer", [v1[:-1], v2[:-1], u], y)
+    (q1, q2, q3, *memory, o3), r3 = _solve("quantizer", terms, y)
     if abs(q3) < 1e-9:
         raise RecordError("the summing node shows no input path")
 
@@ -74,4 +82,4 @@ def fit_loop(v1, v2, y, u, d):
     loop = Loop(a1=-minus_a1, b1=b1, c1=c1, b2=b2, k1=q1 * scale, k2=q2 * scale,
                 b3=DESIGN_B3, p1=1.0 + leak1, p2=1.0 + leak2)
     return Fit(loop=loop, gain=float(q3 / DESIGN_B3), offsets=(o1, o2, o3 * scale),
-               residuals=(r1, r2, r3))
+               residuals=(r1, r2, r3), memory=float(sum(memory) * scale))
