@@ -16,14 +16,17 @@ from kavnotch.transfer import figures
 PERIOD = 1.0 / CLOCK_HZ
 
 # Input (full scale) and decision of each fitted cycle. The pattern is the best-conditioned
-# of 300000 seeded random draws for all three fits, leak terms included, with both states
-# within 0.6 of full scale on the design coefficients.
-INPUT = [-0.2, 0.0, 0.4, 0.2, -0.4, -0.4, -0.4, 0.4]
-DECISION = [1, -1, -1, -1, -1, 1, 1, 1]
+# of 300000 seeded random draws for all three fits, leak and memory terms included, with
+# both states within 0.6 of full scale and the summing node at least 0.5 (about 25 mV)
+# from zero on the design coefficients, so the quantizer's decisions take both signs.
+INPUT = [-0.4, 0.2, 0.4, -0.2, 0.4, 0.4, 0.2, 0.2]
+DECISION = [-1, 1, 1, 1, 1, -1, -1, 1]
 
 # Cycle k has phase 1 from k - 1/2 to k clock periods. PD falls a quarter period in and RST
-# in phase 1 of FIRST_CYCLE. The bias is then still a few percent short at ss_hot, which
-# moved the tt figures by under 0.2 dB against a start two cycles later.
+# in phase 1 of FIRST_CYCLE. The bias is then still a few percent short at ss_hot, where a
+# start two cycles later moved the suppression by 0.6 dB, and a start one cycle earlier
+# moved b1 by 1.3%. In reset D alternates, because the reset switch is slow at ss_cold
+# (0.1 us) and a steady DAC charge left integrator 1 at -0.15 of full scale when reset ended.
 PD_RELEASE = 0.25
 FIRST_CYCLE = 4
 SAMPLE_LEAD = 0.2e-9
@@ -76,10 +79,11 @@ def deck(header, netlist, vdd, vcm, vref):
 
     # D moves when the quantizer's own decision does, half a nanosecond after CLK falls
     # and before the delayed phase 2 closes the DAC switches
-    decision_times = [(FIRST_CYCLE + n) * PERIOD + DECISION_DELAY for n in range(len(INPUT))]
-    high = [vdd if d > 0 else 0.0 for d in DECISION]
-    d = steps(high, decision_times, high[0])
-    db = steps([vdd - h for h in high], decision_times, vdd - high[0])
+    decisions = [(-1) ** (FIRST_CYCLE - k) for k in range(1, FIRST_CYCLE)] + DECISION
+    decision_times = [(k + 1) * PERIOD + DECISION_DELAY for k in range(len(decisions))]
+    high = [vdd if d > 0 else 0.0 for d in decisions]
+    d = steps(high, decision_times, vdd - high[0])
+    db = steps([vdd - h for h in high], decision_times, high[0])
 
     pd = [(0.0, vdd), (PD_RELEASE * PERIOD, vdd), (PD_RELEASE * PERIOD + EDGE, 0.0)]
     t_rst = (FIRST_CYCLE - 0.4) * PERIOD
@@ -128,7 +132,7 @@ XQ v1p v1n v2p v2n vinp vinn gatep gaten strobe p1d p1db p2d p2db p2dx pd dq dqb
 
 {wires}
 
-* At a 2 ns step the ss_cold suppression moved by about 0.5 dB against reltol = 1e-4, at 1 ns by under 0.1 dB.
+* Against reltol = 1e-4 the suppression moves by 0.04 dB at tt and 0.4 dB at ss_cold.
 .tran 1n {stop_time():.6e}
 
 .control
