@@ -10,7 +10,17 @@ from kavnotch.transfer import DESIGN_B3
 
 CASES = pathlib.Path(__file__).parent / "cases"
 
-# The case records hold the bench's pattern run through these coefficients.
+
+@pytest.fixture
+def case_pattern(monkeypatch):
+    monkeypatch.setattr(stf, "INPUT", CASE_INPUT)
+    monkeypatch.setattr(stf, "DECISION", CASE_DECISION)
+    monkeypatch.setattr(stf, "FIRST_CYCLE", CASE_FIRST_CYCLE)
+
+# The case records hold this pattern, started at this cycle, run through these coefficients.
+CASE_INPUT = [-0.4, 0.2, 0.4, -0.2, 0.4, 0.4, 0.2, 0.2]
+CASE_DECISION = [-1, 1, 1, 1, 1, -1, -1, 1]
+CASE_FIRST_CYCLE = 4
 KNOWN = {"p1": 0.998, "b1": 0.205, "a1": 0.21, "p2": 0.9995, "c1": 0.24, "b2": -0.15}
 GAIN, K1, K2, B3, MEMORY = 0.1, 3.7, 4.1, 1.846, -8e-4
 OFFSETS = (1e-3, -5e-4, 2e-4)
@@ -50,9 +60,9 @@ def test_fit_reads_back_known_coefficients():
     check_known(fit_loop(v1, v2, y, stf.INPUT, stf.DECISION, previous))
 
 
-def test_fit_reads_back_the_case_record():
+def test_fit_reads_back_the_case_record(case_pattern):
     v1, v2, y, previous = stf.sample(CASES / "stf_record.dat", 0.5, 1.2)
-    fit = fit_loop(v1, v2, y, stf.INPUT, stf.DECISION, previous)
+    fit = fit_loop(v1, v2, y, CASE_INPUT, CASE_DECISION, previous)
     check_known(fit)
     assert fit.loop.b2 < 0
 
@@ -71,12 +81,12 @@ def test_offset_follows_integrator_1():
     assert fit.offset_pct_fs != 0
 
 
-def test_truncated_case_record_is_refused():
+def test_truncated_case_record_is_refused(case_pattern):
     with pytest.raises(RecordError, match="ends at"):
         stf.sample(CASES / "stf_record_truncated.dat", 0.5, 1.2)
 
 
-def test_garbled_case_record_is_refused():
+def test_garbled_case_record_is_refused(case_pattern):
     with pytest.raises(RecordError, match="not numeric"):
         stf.sample(CASES / "stf_record_garbled.dat", 0.5, 1.2)
 
@@ -123,7 +133,7 @@ def test_deck_loads_the_run_header_and_netlist():
     assert "save " + " ".join(stf.NODES) in text
 
 
-def test_quantizer_level_between_the_rails_is_refused(tmp_path):
+def test_quantizer_level_between_the_rails_is_refused(case_pattern, tmp_path):
     lines = (CASES / "stf_record.dat").read_text().splitlines()
     for row in (4, 5):
         fields = lines[row].split()
