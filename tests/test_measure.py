@@ -10,6 +10,7 @@ from kavnotch.measure import (
     release_to_rise,
     sample_bits,
     settle_time,
+    settled_before,
     sinc2_value,
     sndr_db,
     valid_margin,
@@ -143,6 +144,58 @@ def test_settle_time_fails_when_still_moving():
     t = np.linspace(0, 1e-6, 1001)
     with pytest.raises(RecordError, match="not settled"):
         settle_time(t, t * 1e6, 0.01, 0.0, final=0.5)
+
+
+# logic level settled before an edge
+
+def ramp_steps(t, starts, rise, vdd, high_first):
+    """A level that ramps between the rails in `rise`, starting at each of `starts`."""
+    x = np.full(t.shape, vdd if high_first else 0.0)
+    level = high_first
+    for start in starts:
+        target = 0.0 if level else vdd
+        step = np.clip((t - start) / rise, 0.0, 1.0)
+        x = np.where(t >= start, (1 - step) * x[np.searchsorted(t, start)] + step * target, x)
+        level = not level
+    return x
+
+
+@pytest.mark.parametrize("high_first", [True, False])
+def test_settled_before_reads_the_ramp_end(high_first):
+    vdd = 1.2
+    t = np.linspace(0, 200e-9, 200001)
+    starts = [30e-9, 80e-9, 130e-9]
+    x = ramp_steps(t, starts, 1e-9, vdd, high_first)
+    # each ramp is within 10% of its rail 0.9 ns after it starts
+    edges = np.array([start + 2e-9 for start in starts])
+    assert settled_before(t, x, edges, vdd, 20e-9) == pytest.approx(1.1e-9, abs=2e-12)
+
+
+def test_settled_before_takes_the_worst_edge_and_goes_negative():
+    vdd = 1.2
+    t = np.linspace(0, 200e-9, 200001)
+    starts = [30e-9, 80e-9]
+    x = ramp_steps(t, starts, 1e-9, vdd, True)
+    edges = np.array([starts[0] + 3e-9, starts[1] + 0.5e-9])
+    assert settled_before(t, x, edges, vdd, 20e-9) == pytest.approx(-0.4e-9, abs=2e-12)
+    assert settled_before(t, x, edges[::-1].copy(), vdd, 20e-9) == pytest.approx(-0.4e-9, abs=2e-12)
+
+
+def test_settled_before_refuses_an_edge_near_the_end():
+    t = np.linspace(0, 100e-9, 1001)
+    with pytest.raises(RecordError, match="window"):
+        settled_before(t, np.zeros_like(t), np.array([95e-9]), 1.2, 10e-9)
+
+
+def test_settled_before_refuses_a_level_that_never_settles():
+    t = np.linspace(0, 100e-9, 10001)
+    with pytest.raises(RecordError, match="not settled"):
+        settled_before(t, np.full_like(t, 0.6), np.array([50e-9]), 1.2, 10e-9)
+
+
+def test_settled_before_refuses_empty_input():
+    with pytest.raises(RecordError):
+        settled_before(np.array([]), np.array([]), np.array([1e-9]), 1.2, 1e-9)
 
 
 @pytest.mark.parametrize("order", [("bias", "cm1", "cm2"), ("cm2", "cm1", "bias")])
