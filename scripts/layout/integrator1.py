@@ -234,16 +234,52 @@ def draw_stub(d, x, y_foot, y_track):
     d.via("V3", x, y_track, 0.19)
 
 
+# Order of tracks and trunks, in groups that VSS separates: supplies and bias, common-mode
+# control, the driven nets (clocks, decision, references), then the two signal halves
+# mirrored about a VSS, so that each net of one half has the same neighbours as its twin.
+# A Cs1 top plate only ever sees VSS and its summing node, because coupling to a net that
+# moves between the phases adds to Cs1, and the summing node is kept off the output, whose
+# coupling adds to Ci1.
+TRACK_GROUPS = [
+    ["VDD", "VBP", "VBPC", "VBN", "VBNC", "VCM"],
+    ["CMREF", "RFOLD", "RTAIL", "CMC"],
+    ["PD", "RST", "P1X", "P2X", "P1D", "P1DB", "P2D", "P2DB", "D", "DB",
+     "XPP", "VREFP", "XPN", "XNP", "VREFN", "XNN"],
+    ["VINP", "GATEP", "BOTP"],
+    ["TOPP", "SUMN"],
+    ["OUTP", "RTP", "RBP"],
+    ["RBN", "RTN", "OUTN"],
+    ["SUMP", "TOPN"],
+    ["BOTN", "GATEN", "VINN"],
+    ["FOLDP", "FOLDN", "SINKP", "SINKN", "TAIL"],
+]
+
+
 def spaced_order(nets):
-    """Nets in track order, with an empty slot ("") each side of a spaced net."""
+    """The nets present, in track order: VSS between groups, an empty slot ("") each side of a spaced net."""
+    present = set(nets)
+    known = {net for group in TRACK_GROUPS for net in group}
+    unknown = present - known - {"VSS"}
+    if unknown:
+        raise ValueError(f"no track group for {', '.join(sorted(unknown))}")
     order = []
-    for net in nets:
-        if net in SPACED:
-            if order and order[-1]:
-                order.append("")
-            order += [net, ""]
-        else:
-            order.append(net)
+    for group in TRACK_GROUPS:
+        members = [net for net in group if net in present]
+        if not members:
+            continue
+        if order and order[-1] != "VSS":
+            order.append("VSS")
+        for net in members:
+            if net in SPACED:
+                if order and order[-1] not in ("", "VSS"):
+                    order.append("")
+                order += [net, ""]
+            else:
+                order.append(net)
+    if order and order[-1] == "":
+        order.pop()
+    if "VSS" in present and "VSS" not in order:
+        order.append("VSS")
     return order
 
 
@@ -285,23 +321,25 @@ def draw_channel(d, feet, y_channel, x_min):
     A track is (net, y, x_left, x_right), with x_right None where it runs on to a trunk.
     Nets that stay in the channel end at their last foot.
     """
-    nets = spaced_order(sorted({net for _, _, net, _ in feet}))
+    nets = spaced_order({net for _, _, net, _ in feet})
     track_at = {}
     for k, net in enumerate(nets):
         if net:
-            track_at[net] = y_channel + TRACK_PITCH * k
+            track_at.setdefault(net, []).append(y_channel + TRACK_PITCH * k)
     for xf, yf, net, layer in feet:
+        yt = track_at[net][0]
         if layer == "M4":
-            draw_stub(d, xf, yf, track_at[net])
+            draw_stub(d, xf, yf, yt)
         else:
-            yt = track_at[net]
             d.box("M2", xf - 0.15, min(yf, yt) - 0.15, xf + 0.15, max(yf, yt) + 0.15)
             d.via("V2", xf, yt, 0.19)
     tracks = []
-    for net, y in track_at.items():
-        xs = [xf for xf, _, n, _ in feet if n == net]
+    for net, ys in track_at.items():
+        xs = [xf for xf, _, n, _ in feet if n == net] or [x_min]
         local = net in LOCAL and net not in PORTS
-        tracks.append((net, y, min(xs), max(xs) if local else None))
+        tracks.append((net, ys[0], min(xs), max(xs) if local else None))
+        # further VSS tracks are shields between groups and run the width of the channel
+        tracks += [(net, y, x_min, None) for y in ys[1:]]
     return tracks, y_channel + TRACK_PITCH * len(nets)
 
 
@@ -318,7 +356,7 @@ def draw_facing_rows(d, lower, upper, x0, y0):
     # the upper row's feet are known only after it is placed, so place it first at a guess
     # of the channel height and lay the channel out between
     upper_nets = {n for device in upper for n in device[5:]} | {"VDD"}
-    count = len(spaced_order(sorted({net for _, _, net, _ in feet} | upper_nets)))
+    count = len(spaced_order({net for _, _, net, _ in feet} | upper_nets))
     y_upper = y_channel + TRACK_PITCH * count + 1.0 + max(w / f for _, _, w, _, f, *_ in upper)
     upper_feet, upper_height = draw_devices(d, upper, x0, y_upper, "pmos", flip=True)
     tracks, _ = draw_channel(d, feet + upper_feet, y_channel, x0)
@@ -334,12 +372,6 @@ SWITCHES = [
     ("XMDP2", "nmos", 10, 0.13, 2, "XNP", "DB", "VREFN"),
     ("XMDN1", "nmos", 10, 0.13, 2, "BOTN", "P2D", "XNN"),
     ("XMDN2", "nmos", 10, 0.13, 2, "XNN", "D", "VREFN"),
-    ("XMTP1", "nmos", 5, 0.13, 1, "TOPP", "P1X", "VCM"),
-    ("XMTN1", "nmos", 5, 0.13, 1, "TOPN", "P1X", "VCM"),
-    ("XMTP2", "nmos", 10, 0.13, 2, "TOPP", "P2X", "SUMN"),
-    ("XMTN2", "nmos", 10, 0.13, 2, "TOPN", "P2X", "SUMP"),
-    ("XMZP", "nmos", 2, 0.13, 1, "SUMN", "RST", "OUTP"),
-    ("XMZN", "nmos", 2, 0.13, 1, "SUMP", "RST", "OUTN"),
     ("XMQP", "nmos", 1, 0.13, 1, "OUTP", "PD", "VSS"),
     ("XMQN", "nmos", 1, 0.13, 1, "OUTN", "PD", "VSS"),
     ("XMQC", "nmos", 1, 0.13, 1, "CMC", "PD", "VSS"),
@@ -354,6 +386,15 @@ SWITCHES = [
     ("XMC3", "nmos", 5, 0.5, 1, "RFOLD", "VCM", "RTAIL"),
     ("XMC4", "nmos", 5, 1, 1, "RTAIL", "VBN", "VSS"),
     ("XMC5", "nmos", 5, 1, 1, "CMREF", "CMREF", "VSS"),
+]
+# the switches on the summing nodes and Cs1 top plates, next to the array
+SUMMING = [
+    ("XMTP1", "nmos", 5, 0.13, 1, "TOPP", "P1X", "VCM"),
+    ("XMTN1", "nmos", 5, 0.13, 1, "TOPN", "P1X", "VCM"),
+    ("XMTP2", "nmos", 10, 0.13, 2, "TOPP", "P2X", "SUMN"),
+    ("XMTN2", "nmos", 10, 0.13, 2, "TOPN", "P2X", "SUMP"),
+    ("XMZP", "nmos", 2, 0.13, 1, "SUMN", "RST", "OUTP"),
+    ("XMZN", "nmos", 2, 0.13, 1, "SUMP", "RST", "OUTN"),
 ]
 PMOS_SWITCHES = [
     ("XMDP3", "pmos", 20, 0.13, 4, "BOTP", "P2DB", "XPP"),
@@ -386,7 +427,6 @@ PORTS = ["VINP", "VINN", "GATEP", "GATEN", "VREFP", "VREFN", "OUTP", "OUTN", "P1
          "P1D", "P1DB", "P2D", "P2DB", "D", "DB", "RST", "PD", "VBN", "VBNC", "VBP", "VBPC",
          "VCM", "VDD", "VSS"]
 TRUNK_PITCH = 0.6
-TRUNKS_X = 116.0
 ROW_GAP = 4.0
 
 
@@ -397,11 +437,12 @@ def draw_trunks(d, tracks):
         if x_right is not None:
             d.box("M3", x_left - 0.3, y - TRACK_W / 2, x_right + 0.3, y + TRACK_W / 2)
     tracks = [(net, y, x_left) for net, y, x_left, _ in trunked]
-    order = spaced_order(sorted({net for net, _, _ in tracks} - {"VSS"}) + ["VSS"])
+    order = spaced_order({net for net, _, _ in tracks})
+    x_start = d.cell.dbbox().right + 1.0
     x_of = {}
     for k, net in enumerate(order):
         if net:
-            x_of.setdefault(net, []).append(TRUNKS_X + 0.3 + TRUNK_PITCH * k)
+            x_of.setdefault(net, []).append(x_start + 0.3 + TRUNK_PITCH * k)
 
     # a VSS track runs to the last VSS trunk and ties to each one on its way
     for net, y, x_left in tracks:
@@ -435,6 +476,8 @@ def main():
         tracks += row_tracks
         y = y_top + ROW_GAP + (1.0 if kind == "nmos" else 0.0)
     row_tracks, y = draw_facing_rows(d, OTA_LOWER, OTA_UPPER, 0.0, y + 1.0)
+    tracks += row_tracks
+    row_tracks, y = draw_row(d, SUMMING, 0.0, y + ROW_GAP, "nmos")
     tracks += row_tracks
     tracks += draw_array(d, y + 1.0)
     draw_trunks(d, tracks)
