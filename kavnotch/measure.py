@@ -129,9 +129,9 @@ def settle_time(t, x, tolerance, t_from, final=None):
 def settled_before(t, x, edges, vdd, window, band=0.1):
     """Smallest time by which x has settled to a rail before each edge.
 
-    The rail is the one nearest x at half a window after the edge, and x has settled once
-    it stays within band * vdd of it. A level that settles after its edge gives a negative
-    margin. Only the window before and after each edge is searched.
+    The rail is the one nearest x at half a window after the edge, and x has settled once it
+    stays within band * vdd of it up to that point. A level that settles after its edge gives
+    a negative margin. The search runs from a window before each edge to half a window after.
     """
     t = np.asarray(t, dtype=float)
     x = np.asarray(x, dtype=float)
@@ -140,20 +140,20 @@ def settled_before(t, x, edges, vdd, window, band=0.1):
         raise RecordError("waveform is empty or its time and value lengths differ")
     if edges.size == 0:
         raise RecordError("no edges to measure against")
-    if edges[0] - window < t[0] or edges[-1] + window > t[-1]:
+    if edges.min() - window < t[0] or edges.max() + window > t[-1]:
         raise RecordError("an edge lies within a window of the end of the record")
     margins = []
     for edge in edges:
         final = np.interp(edge + 0.5 * window, t, x)
         rail = vdd if final > 0.5 * vdd else 0.0
-        keep = (t >= edge - window) & (t <= edge + window)
+        keep = (t >= edge - window) & (t <= edge + 0.5 * window)
         times = t[keep]
         outside = np.nonzero(np.abs(x[keep] - rail) > band * vdd)[0]
         if outside.size == 0:
             margins.append(window)
             continue
         if outside[-1] + 1 >= times.size:
-            raise RecordError(f"the level has not settled within a window of the edge at {edge:.4g} s")
+            raise RecordError(f"the level has not settled within half a window of the edge at {edge:.4g} s")
         margins.append(edge - times[outside[-1] + 1])
     return float(min(margins))
 

@@ -181,6 +181,14 @@ def test_settled_before_takes_the_worst_edge_and_goes_negative():
     assert settled_before(t, x, edges[::-1].copy(), vdd, 20e-9) == pytest.approx(-0.4e-9, abs=2e-12)
 
 
+def test_settled_before_ignores_a_dip_late_after_the_edge():
+    vdd = 1.2
+    t = np.linspace(0, 200e-9, 200001)
+    x = ramp_steps(t, [30e-9], 1e-9, vdd, False)
+    x = np.where((t > 47e-9) & (t < 48e-9), 0.8 * vdd, x)
+    assert settled_before(t, x, np.array([32e-9]), vdd, 20e-9) == pytest.approx(1.1e-9, abs=2e-12)
+
+
 def test_settled_before_refuses_an_edge_near_the_end():
     t = np.linspace(0, 100e-9, 1001)
     with pytest.raises(RecordError, match="window"):
