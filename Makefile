@@ -10,7 +10,7 @@ SEQUENCER := build/sequencer
 CONFIG := signoff/kavnotch.toml
 DRAWN := signoff/integrator1.toml
 
-.PHONY: all sequencer cosim layout check test signoff crossings settle-cm clean
+.PHONY: all sequencer cosim layout check test signoff crossings tone-tolerance settle-cm clean
 
 all: sequencer cosim layout
 
@@ -56,6 +56,11 @@ signoff: all
 # Each block's shortest bench at the crossings of the ranges (outside CI, doc/corners.rst)
 crossings: all
 	signoff run corners/crossings.toml
+
+# The tone bench at the default tolerance and at reltol = 1e-4 (outside CI)
+tone-tolerance: all
+	signoff sim $(CONFIG) tone --corner tt
+	signoff sim corners/tone_reltol.toml tone --corner tt
 
 # Integrator 1 with the input common mode 50 mV either side of the references' (outside CI)
 settle-cm: all
