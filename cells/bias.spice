@@ -25,12 +25,12 @@ XM10 VBP START VBN VSS sg13_lv_nmos w=2u l=0.5u ad=0.58p as=0.58p pd=4.58u ps=4.
 
 * NMOS cascode gate, one IR drop above the sinks
 XM11 VBNC VBP VDD VDD sg13_lv_pmos w=10u l=1u ng=2 ad=2.9p as=2.9p pd=20.58u ps=20.58u ; 10 uA copy
-XM12 VBNC VBNC NCAS VSS sg13_lv_nmos w=10u l=0.7u ng=2 ad=2.9p as=2.9p pd=20.58u ps=20.58u ; same density as the OTA cascodes
+XM12 VBNC VBNC NCAS VSS sg13_lv_nmos w=20u l=1.5u ng=4 ad=5.8p as=5.8p pd=40.58u ps=40.58u ; same L and density as the OTA cascodes
 XR2 NCAS VSS VSS rppd w=1u l=77u ; 20 kOhm, 0.2 V at tt
 
 * PMOS cascode gate, one IR drop below the sources
-XR3 VDD PCAS VSS rppd w=1u l=77u ; as XR2
-XM13 VBPC VBPC PCAS VDD sg13_lv_pmos w=10u l=0.7u ng=2 ad=2.9p as=2.9p pd=20.58u ps=20.58u ; same density as the OTA cascodes
+XR3 VDD PCAS VSS rppd w=1u l=65.5u ; 17 kOhm, 0.17 V leaves the PMOS cascodes room at the top of the swing
+XM13 VBPC VBPC PCAS VDD sg13_lv_pmos w=20u l=0.3u ng=4 ad=5.8p as=5.8p pd=40.58u ps=40.58u ; same L and density as the OTA cascodes
 XM14 VBPC VBN NCOPY VSS sg13_lv_nmos w=10u l=1u ng=2 ad=2.9p as=2.9p pd=20.58u ps=20.58u ; 10 uA copy
 XM21 NCOPY PDB VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2 ad=2.9p as=2.9p pd=20.58u ps=20.58u ; opens in power-down, see below
 

@@ -143,12 +143,14 @@ XMRN5 RBN P2D CMREF VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u
 * The feedback holds VCM - CMREF across Cc, so the output common mode lands on
 * VCM only when CMREF is the sink gate voltage that balances the fold. The
 * replica is one unit of the amplifier half at its own finger densities, with
-* the sink as a diode, so CMREF tracks the mirror errors of every corner.
+* its cascoded sink closed as a diode, so CMREF tracks the mirror errors of
+* every corner.
 XMC1 RFOLD VBP VDD VDD sg13_lv_pmos w=10u l=1u ng=2 ad=2.9p as=2.9p pd=20.58u ps=20.58u ; 10 uA source
-XMC2 CMREF VBPC RFOLD VDD sg13_lv_pmos w=5u l=0.7u ad=1.45p as=1.45p pd=10.58u ps=10.58u ; cascode, 5 uA
-XMC3 RFOLD VCM RTAIL VSS sg13_lv_nmos w=5u l=0.5u ad=1.45p as=1.45p pd=10.58u ps=10.58u ; input at VCM, 5 uA
+XMC2 CMREF VBPC RFOLD VDD sg13_lv_pmos w=10u l=0.3u ng=2 ad=2.9p as=2.9p pd=20.58u ps=20.58u ; cascode, 5 uA
+XMC3 RFOLD VCM RTAIL VSS sg13_lv_nmos w=10u l=0.5u ng=2 ad=2.9p as=2.9p pd=20.58u ps=20.58u ; input at VCM, 5 uA
 XMC4 RTAIL VBN VSS VSS sg13_lv_nmos w=5u l=1u ad=1.45p as=1.45p pd=10.58u ps=10.58u ; its share of the tail
-XMC5 CMREF CMREF VSS VSS sg13_lv_nmos w=5u l=1u ad=1.45p as=1.45p pd=10.58u ps=10.58u ; sink as a diode, drain near the sink level of the amplifier
+XMC6 CMREF VBNC RSINK VSS sg13_lv_nmos w=10u l=1.5u ng=2 ad=2.9p as=2.9p pd=20.58u ps=20.58u ; NMOS cascode, holds the sink at the amplifier's drain level
+XMC5 RSINK CMREF VSS VSS sg13_lv_nmos w=2.5u l=2u ad=0.725p as=0.725p pd=5.58u ps=5.58u ; sink, one finger of the amplifier sink, its gate on the cascode drain
 
 * amplifier
 XOTA SUMP SUMN OUTP OUTN CMC VBN VBNC VBP VBPC VDD VSS ota2
