@@ -169,7 +169,7 @@ STUB_PITCH = 0.6
 SPACED = {"SUMP", "SUMN", "TOPP", "TOPN", "OUTP", "OUTN", "CMC", "CMREF"}
 # The common-mode control node and its reference are high-impedance, so they get VSS either
 # side instead. Next to a Cs1 bottom plate they picked up a kick every phase.
-LOCAL = {"FOLDP", "FOLDN", "SINKP", "SINKN", "TAIL", "RTAIL", "XNP", "XNN", "XPP", "XPN"}
+LOCAL = {"FOLDP", "FOLDN", "SINKP", "SINKN", "TAIL", "RTAIL", "RSINK", "XNP", "XNN", "XPP", "XPN"}
 FINGER_GAP = 0.38
 GATE_BAR = (0.18, 0.62)      # poly bar above the fingers, from the finger top
 SOURCE_BAR = (-0.77, -0.44)  # Metal2 below the fingers
@@ -242,9 +242,9 @@ def draw_stub(d, x, y_foot, y_track):
 # coupling adds to Ci1.
 TRACK_GROUPS = [
     ["VDD", "VBP", "VBPC", "VBN", "VBNC", "VCM"],
-    ["CMREF", "RFOLD", "RTAIL", "CMC"],
-    ["PD", "RST", "P1X", "P2X", "P1D", "P1DB", "P2D", "P2DB", "D", "DB",
-     "XPP", "VREFP", "XPN", "XNP", "VREFN", "XNN"],
+    ["CMREF", "RFOLD", "RTAIL", "RSINK", "CMC"],
+    ["PD", "RST", "P1X", "P2X", "P1D", "P1DB", "P2D", "P2DB", "XPP", "XPN", "XNP", "XNN",
+     "VREFP", "D", "DB", "VREFN"],
     ["VINP", "GATEP", "BOTP"],
     ["TOPP", "SUMN"],
     ["OUTP", "RTP", "RBP"],
@@ -271,7 +271,7 @@ def spaced_order(nets):
             order.append("VSS")
         for net in members:
             if net in SPACED:
-                if order and order[-1] not in ("", "VSS"):
+                if order and order[-1] != "":
                     order.append("")
                 order += [net, ""]
             else:
@@ -383,9 +383,10 @@ SWITCHES = [
     ("XMRN4", "nmos", 0.3, 0.13, 1, "RTN", "P2X", "VCM"),
     ("XMRP5", "nmos", 0.3, 0.13, 1, "RBP", "P2D", "CMREF"),
     ("XMRN5", "nmos", 0.3, 0.13, 1, "RBN", "P2D", "CMREF"),
-    ("XMC3", "nmos", 5, 0.5, 1, "RFOLD", "VCM", "RTAIL"),
+    ("XMC3", "nmos", 10, 0.5, 2, "RFOLD", "VCM", "RTAIL"),
     ("XMC4", "nmos", 5, 1, 1, "RTAIL", "VBN", "VSS"),
-    ("XMC5", "nmos", 5, 1, 1, "CMREF", "CMREF", "VSS"),
+    ("XMC6", "nmos", 10, 1.5, 2, "CMREF", "VBNC", "RSINK"),
+    ("XMC5", "nmos", 2.5, 2, 1, "RSINK", "CMREF", "VSS"),
 ]
 # the switches on the summing nodes and Cs1 top plates, next to the array
 SUMMING = [
@@ -404,24 +405,26 @@ PMOS_SWITCHES = [
     ("XMRP2", "pmos", 1, 0.13, 1, "RTP", "P1DB", "OUTP"),
     ("XMRN2", "pmos", 1, 0.13, 1, "RTN", "P1DB", "OUTN"),
     ("XMC1", "pmos", 10, 1, 2, "RFOLD", "VBP", "VDD"),
-    ("XMC2", "pmos", 5, 0.7, 1, "CMREF", "VBPC", "RFOLD"),
+    ("XMC2", "pmos", 10, 0.3, 2, "CMREF", "VBPC", "RFOLD"),
 ]
-# Input pair as four units a side in common centroid (ABBAABBA), with a dummy at each end
+# Input pair as eight units a side in common centroid (ABBA four times), with a dummy at each end
 PAIR_A = ("XM1", "nmos", 10, 0.5, 2, "FOLDN", "SUMP", "TAIL")
 PAIR_B = ("XM2", "nmos", 10, 0.5, 2, "FOLDP", "SUMN", "TAIL")
 PAIR_DUMMY = ("XMDUM", "nmos", 10, 0.5, 2, "VSS", "VSS", "VSS")
-OTA_LOWER = [PAIR_DUMMY] + [PAIR_A, PAIR_B, PAIR_B, PAIR_A] * 2 + [PAIR_DUMMY] + [
+OTA_LOWER = [PAIR_DUMMY] + [PAIR_A, PAIR_B, PAIR_B, PAIR_A] * 4 + [PAIR_DUMMY] + [
     ("XM3", "nmos", 80, 1, 16, "TAIL", "VBN", "VSS"),
-    ("XM8", "nmos", 40, 0.7, 8, "OUTP", "VBNC", "SINKP"),
-    ("XM10", "nmos", 40, 1, 8, "SINKP", "CMC", "VSS"),
-    ("XM11", "nmos", 40, 1, 8, "SINKN", "CMC", "VSS"),
-    ("XM9", "nmos", 40, 0.7, 8, "OUTN", "VBNC", "SINKN"),
 ]
 OTA_UPPER = [
     ("XM4", "pmos", 80, 1, 16, "FOLDP", "VBP", "VDD"),
-    ("XM6", "pmos", 40, 0.7, 8, "OUTP", "VBPC", "FOLDP"),
-    ("XM7", "pmos", 40, 0.7, 8, "OUTN", "VBPC", "FOLDN"),
+    ("XM6", "pmos", 80, 0.3, 16, "OUTP", "VBPC", "FOLDP"),
+    ("XM7", "pmos", 80, 0.3, 16, "OUTN", "VBPC", "FOLDN"),
     ("XM5", "pmos", 80, 1, 16, "FOLDN", "VBP", "VDD"),
+]
+SINKS = [
+    ("XM8", "nmos", 80, 1.5, 16, "OUTP", "VBNC", "SINKP"),
+    ("XM10", "nmos", 20, 2, 8, "SINKP", "CMC", "VSS"),
+    ("XM11", "nmos", 20, 2, 8, "SINKN", "CMC", "VSS"),
+    ("XM9", "nmos", 80, 1.5, 16, "OUTN", "VBNC", "SINKN"),
 ]
 PORTS = ["VINP", "VINN", "GATEP", "GATEN", "VREFP", "VREFN", "OUTP", "OUTN", "P1X", "P2X",
          "P1D", "P1DB", "P2D", "P2DB", "D", "DB", "RST", "PD", "VBN", "VBNC", "VBP", "VBPC",
@@ -471,7 +474,7 @@ def main():
 
     tracks = []
     y = 3.0
-    for devices, kind in ((SWITCHES, "nmos"), (PMOS_SWITCHES, "pmos")):
+    for devices, kind in ((SWITCHES, "nmos"), (PMOS_SWITCHES, "pmos"), (SINKS, "nmos")):
         row_tracks, y_top = draw_row(d, devices, 0.0, y, kind)
         tracks += row_tracks
         y = y_top + ROW_GAP + (1.0 if kind == "nmos" else 0.0)
