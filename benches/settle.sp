@@ -36,14 +36,14 @@ VD d 0 PULSE(0 {vdd} {tclk/2+2n} 200p 200p {tclk-200p} {2*tclk} 20)
 VDB db 0 PULSE({vdd} 0 {tclk/2+2n} 200p 200p {tclk-200p} {2*tclk} 20)
 
 * the analog core of the macro, with its wire loads on the nets that integrator 1 drives
-XCLK clk pd p1 p1b p1d p1db p2 p2b p2d p2db strobe vdd vss clockgen
-XBOOST p1 p1b p2 p2b p2d p2db vcm pd p1x p2x p2dx vdd vss booster
-XBOOTP vinp p1d p1db pd gatep vdd vss bootstrap
-XBOOTN vinn p1d p1db pd gaten vdd vss bootstrap
+XCLK clk pd p1 p1b p1d p1db p2 p2b p2d p2db strobe p1dl vdd vss clockgen
+XBOOST p1 p1b p2 p2b p2d p2db vcm pd p1x p2x p2dx rst rstx vdd vss booster
+XBOOTP vinp p1d p1db pd gatep p1dl vdd vss bootstrap
+XBOOTN vinn p1d p1db pd gaten p1dl vdd vss bootstrap
 XBIAS pd vbn vbnc vbp vbpc vcm vdd vss bias
-XINT1 vinp vinn gatep gaten vrefp vrefn v1p v1n p1x p2x p1d p1db p2d p2db d db rst pd
+XINT1 vinp vinn gatep gaten vrefp vrefn v1p v1n p1x p2x p1d p1db p2d p2db d db rstx pd
 + vbn vbnc vbp vbpc vcm vdd vss integrator1
-XINT2 v1p v1n vinp vinn gatep gaten v2p v2n p1x p2x p2dx p1d p1db p2d p2db rst pd
+XINT2 v1p v1n vinp vinn gatep gaten v2p v2n p1x p2x p2dx p1d p1db p2d p2db rstx pd
 + vbn vbnc vbp vbpc vcm vdd vss integrator2
 XQ v1p v1n v2p v2n vinp vinn gatep gaten strobe p1d p1db p2d p2db p2dx pd dq dqb vcm vdd vss
 + quantizer
@@ -53,7 +53,12 @@ XW3 p2x vss cparasitic c=40f
 XW4 p1x vss cparasitic c=40f
 XW5 dq vss cparasitic c=25f
 XW6 dqb vss cparasitic c=20f
+XW7 rstx vss cparasitic c=30f
 
+* Many nodes float in power-down (amplifier internals, capacitor plates), and at ss_cold
+* their leakage is too small for ngspice to find an operating point. 100 GOhm from every
+* node to ground gives them one and moves no figure.
+.option rshunt=1e11
 .tran 0.5n {43*tclk}
 
 .control

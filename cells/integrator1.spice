@@ -1,6 +1,6 @@
 * kavnotch_sdm integrator 1
 
-.subckt integrator1 VINP VINN GATEP GATEN VREFP VREFN OUTP OUTN P1X P2X P1D P1DB P2D P2DB D DB RST PD VBN VBNC VBP VBPC VCM VDD VSS
+.subckt integrator1 VINP VINN GATEP GATEN VREFP VREFN OUTP OUTN P1X P2X P1D P1DB P2D P2DB D DB RSTX PD VBN VBNC VBP VBPC VCM VDD VSS
 
 * Cs1, shared by input and DAC, 4 units of 50 fF a side
 XCSP1 TOPP BOTP cap_cmim w=5.72u l=5.72u
@@ -76,10 +76,13 @@ XMDN3 BOTN P2DB XPN VDD sg13_lv_pmos w=20u l=0.13u ng=4 ad=5.8p as=5.8p pd=40.58
 XMDN4 XPN D VREFP VDD sg13_lv_pmos w=20u l=0.13u ng=4 ad=5.8p as=5.8p pd=40.58u ps=40.58u ; as XMDP4
 
 * reset and power-down
-* Ci is reset for 48 cycles, so a plain NMOS on the logic-level RST is enough
-* even though it is nearly off at VCM in ss_cold (about 100 kOhm, tau 0.1 us).
-XMZP SUMN RST OUTP VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u ; about 100 kOhm at VCM in ss_cold, tau 0.1 us against 48 reset cycles
-XMZN SUMP RST OUTN VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u ; as XMZP
+* RSTX is the booster's phase 2 while RST is high, so Ci is shorted in every integrating
+* phase of the count and the DAC packet leaves no charge on it. The PD devices give the
+* summing nodes a DC path in power-down.
+XMZP SUMN RSTX OUTP VSS sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u ; boosted, empties Ci1 within 4 ns of each phase 2 at ss_cold
+XMZN SUMP RSTX OUTN VSS sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u ; as XMZP
+XMZQP SUMN PD OUTP VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u ; DC path only
+XMZQN SUMP PD OUTN VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u ; as XMZQP
 XMQP OUTP PD VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u ; hold outputs and CMC low in power-down
 XMQN OUTN PD VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u ; as XMQP
 XMQC CMC PD VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u ; holds CMC low in power-down, leakage only

@@ -1,6 +1,6 @@
 * kavnotch_sdm integrator 2
 
-.subckt integrator2 V1P V1N VINP VINN GATEP GATEN OUTP OUTN P1X P2X P2DX P1D P1DB P2D P2DB RST PD VBN VBNC VBP VBPC VCM VDD VSS
+.subckt integrator2 V1P V1N VINP VINN GATEP GATEN OUTP OUTN P1X P2X P2DX P1D P1DB P2D P2DB RSTX PD VBN VBNC VBP VBPC VCM VDD VSS
 
 * C21, 7 units of 15 fF a side
 XCAP1 TOPP B1P cap_cmim w=3.11u l=3.11u
@@ -115,10 +115,13 @@ XMTP2 TOPP P2X SUMN VSS sg13_lv_nmos w=5u l=0.13u ad=1.45p as=1.45p pd=10.58u ps
 XMTN2 TOPN P2X SUMP VSS sg13_lv_nmos w=5u l=0.13u ad=1.45p as=1.45p pd=10.58u ps=10.58u ; as XMTP2
 
 * reset and power-down
-* Ci is reset for 48 cycles, so a plain NMOS on the logic-level RST is enough
-* even though it is nearly off at VCM in ss_cold (about 100 kOhm, tau 0.1 us).
-XMZP SUMN RST OUTP VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u ; about 100 kOhm at VCM in ss_cold, tau 0.1 us against 48 reset cycles
-XMZN SUMP RST OUTN VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u ; as XMZP
+* RSTX is the booster's phase 2 while RST is high, so Ci is shorted in every integrating
+* phase of the count and the DAC packet leaves no charge on it. The PD devices give the
+* summing nodes a DC path in power-down.
+XMZP SUMN RSTX OUTP VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u ; boosted, half the width of the integrator 1 switch for 0.42 pF
+XMZN SUMP RSTX OUTN VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u ; as XMZP
+XMZQP SUMN PD OUTP VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u ; DC path only
+XMZQN SUMP PD OUTN VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u ; as XMZQP
 XMQP OUTP PD VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u ; hold outputs and CMC low in power-down
 XMQN OUTN PD VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u ; as XMQP
 XMQC CMC PD VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u ; holds CMC low in power-down, leakage only

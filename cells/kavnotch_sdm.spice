@@ -3,18 +3,18 @@
 .subckt kavnotch_sdm VINP VINN VREFP VREFN CLK PD DOUT VALID VDD VSS
 
 * clocks
-XCLK CLK PD P1 P1B P1D P1DB P2 P2B P2D P2DB STROBE VDD VSS clockgen
-XBOOST P1 P1B P2 P2B P2D P2DB VCM PD P1X P2X P2DX VDD VSS booster
-XBOOTP VINP P1D P1DB PD GATEP VDD VSS bootstrap
-XBOOTN VINN P1D P1DB PD GATEN VDD VSS bootstrap
+XCLK CLK PD P1 P1B P1D P1DB P2 P2B P2D P2DB STROBE P1DL VDD VSS clockgen
+XBOOST P1 P1B P2 P2B P2D P2DB VCM PD P1X P2X P2DX RST RSTX VDD VSS booster
+XBOOTP VINP P1D P1DB PD GATEP P1DL VDD VSS bootstrap
+XBOOTN VINN P1D P1DB PD GATEN P1DL VDD VSS bootstrap
 
 * bias and VCM
 XBIAS PD VBN VBNC VBP VBPC VCM VDD VSS bias
 
 * loop
-XINT1 VINP VINN GATEP GATEN VREFP VREFN V1P V1N P1X P2X P1D P1DB P2D P2DB D DB RST PD
+XINT1 VINP VINN GATEP GATEN VREFP VREFN V1P V1N P1X P2X P1D P1DB P2D P2DB D DB RSTX PD
 + VBN VBNC VBP VBPC VCM VDD VSS integrator1
-XINT2 V1P V1N VINP VINN GATEP GATEN V2P V2N P1X P2X P2DX P1D P1DB P2D P2DB RST PD
+XINT2 V1P V1N VINP VINN GATEP GATEN V2P V2N P1X P2X P2DX P1D P1DB P2D P2DB RSTX PD
 + VBN VBNC VBP VBPC VCM VDD VSS integrator2
 XQ V1P V1N V2P V2N VINP VINN GATEP GATEN STROBE P1D P1DB P2D P2DB P2DX PD D DB VCM VDD VSS
 + quantizer
@@ -52,5 +52,7 @@ XW25 CLK VSS cparasitic c=20f
 XW26 PD VSS cparasitic c=30f
 XW27 VREFP VSS cparasitic c=20f
 XW28 VREFN VSS cparasitic c=20f
+XW29 RSTX VSS cparasitic c=30f
+XW30 P1DL VSS cparasitic c=20f
 
 .ends kavnotch_sdm
