@@ -30,10 +30,6 @@ XDUT vinp vinn vrefp vrefn clk pd dout valid vdd vss kavnotch_sdm
 CDOUT dout 0 50f
 CVALID valid 0 50f
 
-* With trtol at its default of 7, ngspice stops with "timestep too small" at some CLK rises,
-* when a bootstrap turns on and pulls its gate node N down in about 60 ps. Gear integration
-* stops there too. A trtol of 1 keeps the time steps short through that edge.
-.option trtol=1
 .tran 0.5n {66*tclk+1u}
 
 .control
