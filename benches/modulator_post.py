@@ -62,14 +62,15 @@ def measure():
     }
     margin, _ = valid_margin(t_release + t_valid, settled)
 
-    # both integrators held in reset from the synchroniser's release to VALID, sampled at
-    # both clock edges so that either phase's level counts
+    # both integrators held in reset from the synchroniser's release to VALID, sampled
+    # 0.5 ns before both clock edges, after each phase has settled and before the next
+    # packet moves the outputs
     edges = np.concatenate([crossings(t, w["v(clk)"], 0.5 * vdd, +1),
                             crossings(t, w["v(clk)"], 0.5 * vdd, -1)])
     edges = np.sort(edges[(edges > t_release + 3 * period) & (edges < t_release + t_valid)])
     if edges.size < 40:
         raise RecordError(f"only {edges.size} clock edges during reset")
-    held = lambda p, n: np.max(np.abs(np.interp(edges, t, w[p]) - np.interp(edges, t, w[n])))
+    held = lambda p, n: np.max(np.abs(np.interp(edges - 0.5e-9, t, w[p]) - np.interp(edges - 0.5e-9, t, w[n])))
     reset_v1 = held("v(xdut.v1p)", "v(xdut.v1n)")
     reset_v2 = held("v(xdut.v2p)", "v(xdut.v2n)")
 

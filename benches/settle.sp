@@ -50,7 +50,7 @@ VQD2 qd2s 0 PULSE({vcm+1.5m} {vcm-1.5m} {tclk/4} 200p 200p {tclk-200p} {2*tclk} 
 VQD3 qd1p qd1s PWL(0 0 {tstep-tclk/4} 0 {tstep-tclk/4+200p} -25m)
 VQD4 qd1n qd2s PWL(0 0 {tstep-tclk/4} 0 {tstep-tclk/4+200p} 25m)
 VQDCM qdcm 0 {vcm}
-XCLKD clk pd qp1 qp1b qp1d qp1db qp2 qp2b qp2d qp2db qstrobe vdd vss clockgen
+XCLKD clk pd qp1 qp1b qp1d qp1db qp2 qp2b qp2d qp2db qstrobe qp1dl vdd vss clockgen
 * Its Cq3 switches see a constant input, so their gates sit on VDD rather than a bootstrap.
 XQD qd1p qd1n qdcm qdcm qdcm qdcm vdd vdd qstrobe qp1d qp1db qp2d qp2db p2dx pd d db qdcm vdd vss
 + quantizer
@@ -60,14 +60,14 @@ XW5 d vss cparasitic c=25f
 XW6 db vss cparasitic c=20f
 
 * the analog core of the macro, with its wire loads on the nets that integrator 1 drives
-XCLK clk pd p1 p1b p1d p1db p2 p2b p2d p2db strobe vdd vss clockgen
-XBOOST p1 p1b p2 p2b p2d p2db vcm pd p1x p2x p2dx vdd vss booster
-XBOOTP vinp p1d p1db pd gatep vdd vss bootstrap
-XBOOTN vinn p1d p1db pd gaten vdd vss bootstrap
+XCLK clk pd p1 p1b p1d p1db p2 p2b p2d p2db strobe p1dl vdd vss clockgen
+XBOOST p1 p1b p2 p2b p2d p2db vcm pd p1x p2x p2dx rst rstx vdd vss booster
+XBOOTP vinp p1d p1db pd gatep p1dl vdd vss bootstrap
+XBOOTN vinn p1d p1db pd gaten p1dl vdd vss bootstrap
 XBIAS pd vbn vbnc vbp vbpc vcm vdd vss bias
-XINT1 vinp vinn gatep gaten vrefp vrefn v1p v1n p1x p2x p1d p1db p2d p2db d db rst pd
+XINT1 vinp vinn gatep gaten vrefp vrefn v1p v1n p1x p2x p1d p1db p2d p2db d db rstx pd
 + vbn vbnc vbp vbpc vcm vdd vss integrator1
-XINT2 v1p v1n vinp vinn gatep gaten v2p v2n p1x p2x p2dx p1d p1db p2d p2db rst pd
+XINT2 v1p v1n vinp vinn gatep gaten v2p v2n p1x p2x p2dx p1d p1db p2d p2db rstx pd
 + vbn vbnc vbp vbpc vcm vdd vss integrator2
 XQ v1p v1n v2p v2n vinp vinn gatep gaten strobe p1d p1db p2d p2db p2dx pd dq dqb vcm vdd vss
 + quantizer
@@ -75,7 +75,12 @@ XW1 v1p vss cparasitic c=20f
 XW2 v1n vss cparasitic c=20f
 XW3 p2x vss cparasitic c=40f
 XW4 p1x vss cparasitic c=40f
+XW7 rstx vss cparasitic c=30f
 
+* Many nodes float in power-down (amplifier internals, capacitor plates), and at ss_cold
+* their leakage is too small for ngspice to find an operating point. 100 GOhm from every
+* node to ground gives them one and moves no figure.
+.option rshunt=1e11
 .tran 0.5n {43*tclk}
 
 .control

@@ -40,7 +40,7 @@ WIRES = [
     ("p1x", "40f"), ("p2x", "40f"), ("p2dx", "30f"), ("p1d", "40f"), ("p1db", "40f"),
     ("p2d", "40f"), ("p2db", "40f"), ("strobe", "15f"), ("gatep", "25f"), ("gaten", "25f"),
     ("vinp", "30f"), ("vinn", "30f"), ("v1p", "20f"), ("v1n", "20f"), ("v2p", "15f"),
-    ("v2n", "15f"), ("dq", "25f"), ("dqb", "20f"), ("rst", "30f"), ("vcm", "50f"),
+    ("v2n", "15f"), ("dq", "25f"), ("dqb", "20f"), ("rst", "30f"), ("rstx", "30f"), ("p1dl", "20f"), ("vcm", "50f"),
     ("vbn", "30f"), ("vbnc", "30f"), ("vbp", "30f"), ("vbpc", "30f"), ("clk", "20f"),
     ("pd", "30f"), ("vrefp", "20f"), ("vrefn", "20f"),
 ]
@@ -118,14 +118,14 @@ VD d 0 {pwl(d)}
 VDB db 0 {pwl(db)}
 
 * the analog core of the macro; the quantizer's own decision drives only its wire load
-XCLK clk pd p1 p1b p1d p1db p2 p2b p2d p2db strobe vdd vss clockgen
-XBOOST p1 p1b p2 p2b p2d p2db vcm pd p1x p2x p2dx vdd vss booster
-XBOOTP vinp p1d p1db pd gatep vdd vss bootstrap
-XBOOTN vinn p1d p1db pd gaten vdd vss bootstrap
+XCLK clk pd p1 p1b p1d p1db p2 p2b p2d p2db strobe p1dl vdd vss clockgen
+XBOOST p1 p1b p2 p2b p2d p2db vcm pd p1x p2x p2dx rst rstx vdd vss booster
+XBOOTP vinp p1d p1db pd gatep p1dl vdd vss bootstrap
+XBOOTN vinn p1d p1db pd gaten p1dl vdd vss bootstrap
 XBIAS pd vbn vbnc vbp vbpc vcm vdd vss bias
-XINT1 vinp vinn gatep gaten vrefp vrefn v1p v1n p1x p2x p1d p1db p2d p2db d db rst pd
+XINT1 vinp vinn gatep gaten vrefp vrefn v1p v1n p1x p2x p1d p1db p2d p2db d db rstx pd
 + vbn vbnc vbp vbpc vcm vdd vss integrator1
-XINT2 v1p v1n vinp vinn gatep gaten v2p v2n p1x p2x p2dx p1d p1db p2d p2db rst pd
+XINT2 v1p v1n vinp vinn gatep gaten v2p v2n p1x p2x p2dx p1d p1db p2d p2db rstx pd
 + vbn vbnc vbp vbpc vcm vdd vss integrator2
 XQ v1p v1n v2p v2n vinp vinn gatep gaten strobe p1d p1db p2d p2db p2dx pd dq dqb vcm vdd vss
 + quantizer

@@ -243,7 +243,7 @@ def draw_stub(d, x, y_foot, y_track):
 TRACK_GROUPS = [
     ["VDD", "VBP", "VBPC", "VBN", "VBNC", "VCM"],
     ["CMREF", "RFOLD", "RTAIL", "RSINK", "CMC"],
-    ["PD", "RST", "P1X", "P2X", "P1D", "P1DB", "P2D", "P2DB", "XPP", "XPN", "XNP", "XNN",
+    ["PD", "RSTX", "P1X", "P2X", "P1D", "P1DB", "P2D", "P2DB", "XPP", "XPN", "XNP", "XNN",
      "VREFP", "D", "DB", "VREFN"],
     ["VINP", "GATEP", "BOTP"],
     ["TOPP", "SUMN"],
@@ -394,8 +394,10 @@ SUMMING = [
     ("XMTN1", "nmos", 5, 0.13, 1, "TOPN", "P1X", "VCM"),
     ("XMTP2", "nmos", 10, 0.13, 2, "TOPP", "P2X", "SUMN"),
     ("XMTN2", "nmos", 10, 0.13, 2, "TOPN", "P2X", "SUMP"),
-    ("XMZP", "nmos", 2, 0.13, 1, "SUMN", "RST", "OUTP"),
-    ("XMZN", "nmos", 2, 0.13, 1, "SUMP", "RST", "OUTN"),
+    ("XMZP", "nmos", 4, 0.13, 1, "SUMN", "RSTX", "OUTP"),
+    ("XMZN", "nmos", 4, 0.13, 1, "SUMP", "RSTX", "OUTN"),
+    ("XMZQP", "nmos", 0.5, 0.13, 1, "SUMN", "PD", "OUTP"),
+    ("XMZQN", "nmos", 0.5, 0.13, 1, "SUMP", "PD", "OUTN"),
 ]
 PMOS_SWITCHES = [
     ("XMDP3", "pmos", 20, 0.13, 4, "BOTP", "P2DB", "XPP"),
@@ -427,7 +429,7 @@ SINKS = [
     ("XM9", "nmos", 80, 1.5, 16, "OUTN", "VBNC", "SINKN"),
 ]
 PORTS = ["VINP", "VINN", "GATEP", "GATEN", "VREFP", "VREFN", "OUTP", "OUTN", "P1X", "P2X",
-         "P1D", "P1DB", "P2D", "P2DB", "D", "DB", "RST", "PD", "VBN", "VBNC", "VBP", "VBPC",
+         "P1D", "P1DB", "P2D", "P2DB", "D", "DB", "RSTX", "PD", "VBN", "VBNC", "VBP", "VBPC",
          "VCM", "VDD", "VSS"]
 TRUNK_PITCH = 0.6
 ROW_GAP = 4.0
