@@ -8,7 +8,8 @@
 .param tstep = {190*tclk}
 .param vdiff = {0.25*vref}
 
-VDD vdd 0 {vdd}
+* The supply ramps up with PD high, so the operating point is that of the unpowered macro.
+VDD vdd 0 PWL(0 0 10n {vdd})
 VSS vss 0 0
 
 * input through the mixer's 1 kOhm a side, steps to -0.25 FS at tstep

@@ -22,6 +22,9 @@ WINDOW = 128
 BIAS_TOLERANCE = 1e-3
 CM_TOLERANCE = 5e-3
 
+# the sequencer ends reset this many cycles before VALID
+FREE_CYCLES = 8
+
 
 def settled_cycle(times, values, tolerance, final):
     outside = np.nonzero(np.abs(values - final) > tolerance)[0]
@@ -62,12 +65,13 @@ def measure():
     }
     margin, _ = valid_margin(t_release + t_valid, settled)
 
-    # both integrators held in reset from the synchroniser's release to VALID, sampled
+    # both integrators held in reset from the synchroniser's release to the end of reset, sampled
     # 0.5 ns before both clock edges, after each phase has settled and before the next
     # packet moves the outputs
     edges = np.concatenate([crossings(t, w["v(clk)"], 0.5 * vdd, +1),
                             crossings(t, w["v(clk)"], 0.5 * vdd, -1)])
-    edges = np.sort(edges[(edges > t_release + 3 * period) & (edges < t_release + t_valid)])
+    t_run = t_release + t_valid - FREE_CYCLES * period
+    edges = np.sort(edges[(edges > t_release + 3 * period) & (edges < t_run - period)])
     if edges.size < 40:
         raise RecordError(f"only {edges.size} clock edges during reset")
     held = lambda p, n: np.max(np.abs(np.interp(edges - 0.5e-9, t, w[p]) - np.interp(edges - 0.5e-9, t, w[n])))

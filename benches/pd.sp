@@ -7,7 +7,8 @@
 .param tassert = {60*tclk}
 .param vdiff = {0.25*vref}
 
-VDD vdd 0 {vdd}
+* The supply ramps up with PD high, so the operating point is that of the unpowered macro.
+VDD vdd 0 PWL(0 0 10n {vdd})
 VSS vss 0 0
 
 VINP sinp 0 {vcm+vdiff/2}

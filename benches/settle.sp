@@ -20,7 +20,8 @@
 .include $ROOT/cells/ota2.spice
 .include $ROOT/cells/quantizer.spice
 
-VDD vdd 0 {vdd}
+* The supply ramps up with PD high, so the operating point is that of the unpowered macro.
+VDD vdd 0 PWL(0 0 10n {vdd})
 VSS vss 0 0
 
 * input at zero until the step cycle, then +0.5 V differential (u = +1)
@@ -77,10 +78,6 @@ XW3 p2x vss cparasitic c=40f
 XW4 p1x vss cparasitic c=40f
 XW7 rstx vss cparasitic c=30f
 
-* Many nodes float in power-down (amplifier internals, capacitor plates), and at ss_cold
-* their leakage is too small for ngspice to find an operating point. 100 GOhm from every
-* node to ground gives them one and moves no figure.
-.option rshunt=1e11
 .tran 0.5n {43*tclk}
 
 .control

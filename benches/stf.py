@@ -95,7 +95,8 @@ def deck(header, netlist, vdd, vcm, vref):
 .include {header}
 .include {netlist}
 
-VDD vdd 0 {vdd}
+* The supply ramps up with PD high, so the operating point is that of the unpowered macro.
+VDD vdd 0 PWL(0 0 5n {vdd})
 VSS vss 0 0
 
 * input through 1 kOhm a side, one level a cycle

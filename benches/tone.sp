@@ -9,7 +9,8 @@
 .param ftone = {29.53125e6/152}
 .param vpeak = {vref*10**(-6/20)}
 
-VDD vdd 0 {vdd}
+* The supply ramps up with PD high, so the operating point is that of the unpowered macro.
+VDD vdd 0 PWL(0 0 10n {vdd})
 VSS vss 0 0
 
 VINP sinp 0 SIN({vcm} {vpeak/2} {ftone})

@@ -1,7 +1,9 @@
 // Wake-up sequencer of the modulator.
 // PD clears every flop at once, so RST is high and VALID and DOUT are low without a clock edge.
 // The release of PD passes a two-flop synchroniser, whose output releases a 6-bit LFSR that
-// counts 48 cycles; VALID then rises, RST falls, and DOUT registers D on every CLK rise.
+// counts 48 cycles. RST falls 8 cycles before the end of the count, so that the integrators'
+// common mode settles from the end of reset before VALID rises. From VALID on, DOUT registers
+// D on every CLK rise.
 // An LFSR replaces a binary counter because its next-state logic is one XNOR gate.
 
 module sequencer (
@@ -14,6 +16,7 @@ module sequencer (
 );
 
     localparam int ResetCycles = 48;
+    localparam int FreeCycles = 8;
 
     // x^6 + x^5 + 1 with XNOR feedback, so the all-zero reset state is part of the 63-state cycle
     function automatic logic [5:0] lfsr_next(logic [5:0] state);
@@ -27,9 +30,11 @@ module sequencer (
     endfunction
 
     localparam logic [5:0] LastState = lfsr_after(ResetCycles - 1);
+    localparam logic [5:0] ReleaseState = lfsr_after(ResetCycles - FreeCycles - 1);
 
     logic [1:0] release_sync;
     logic [5:0] lfsr;
+    logic       run_q;
     logic       valid_q;
     logic       dout_q;
 
@@ -43,9 +48,11 @@ module sequencer (
     always_ff @(posedge CLK or negedge release_sync[1]) begin
         if (!release_sync[1]) begin
             lfsr    <= '0;
+            run_q   <= 1'b0;
             valid_q <= 1'b0;
         end else begin
             lfsr    <= lfsr_next(lfsr);
+            run_q   <= run_q | (lfsr == ReleaseState);
             valid_q <= valid_q | (lfsr == LastState);
         end
     end
@@ -57,7 +64,7 @@ module sequencer (
     end
 
     assign VALID = valid_q;
-    assign RST   = ~valid_q;
+    assign RST   = ~run_q;
     assign DOUT  = dout_q;
 
 endmodule
