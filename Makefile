@@ -41,7 +41,7 @@ build/gds/integrator1.gds: scripts/layout/integrator1.py
 
 # Layout picture for the documents (outside CI)
 doc/integrator1_layout.png: build/gds/integrator1.gds scripts/plot_layout.py
-	$(KLAYOUT_PYTHON) scripts/plot_layout.py $< -o $@
+	$(KLAYOUT_PYTHON) scripts/plot_layout.py $< -o $@ --width 700
 
 check: test signoff
 

@@ -123,3 +123,100 @@ A run named "later" does not exist yet and stands in the pending list.
        ss_cold after 30 cycles.
      - ``make settle-cm``: at ss_cold the OTA 1 input sits at 0.597 and 0.503 V and
        integrator 1 settles in 11.3 and 12.0 ns
+
+Review of the first landing
+---------------------------
+
+The landed netlists, benches, post scripts and pending list were read again, the ``ota1``
+bench was rerun at ff_hot with a phase-2 network, and a clean clone's CI run was read.
+The cases below were repaired in the second pass. The figures named in the last column
+are those of the results table in the README, unless the entry names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - L1
+     - The ``ota1`` and ``ota2`` benches loaded the outputs with C21 and Cq1 (Cq2 for
+       OTA 2), which are on VCM in phase 2. OTA 1 read 61.1 degrees at ff_hot as
+       committed and 49.2 degrees in the phase-2 network as wired.
+     - high
+     - Each bench builds both phases' networks from the netlists (closed switches as
+       kit MOS at their gate levels, open ones for their junctions) and prints the
+       lower margin. The fold pole was raised with 80u/0.3u PMOS cascodes, with the
+       bias diodes and the CMFB replica at the same length and density.
+     - ``ota1`` and ``ota2`` at every corner (``pm_deg``, ``pm_phase1_deg``,
+       ``pm_phase2_deg``)
+   * - L2
+     - D and DB drive about 100 fF in the macro, but the quantizer bench loaded them
+       with about 10 fF and ``settle`` drove the DAC from bench sources.
+     - high
+     - ``settle`` takes D from a quantizer of its own, driving the macro's D load (the
+       four DAC decision switches, wiring and the sequencer's input), and prints
+       ``d_margin_ns``, the worst time from D and DB within 10% of VDD to the P2D rise.
+       The quantizer's output drivers were widened and phase 2 waits for the late
+       phase P1DL.
+     - the row ``d_before_dac`` at every corner
+   * - L3
+     - The stress bench covered the bootstrap and its three switches only.
+     - medium
+     - ``bootstrap`` runs the analog core with the macro's loads and checks every MOS of
+       the bootstraps and every booster or loop-block MOS with a gate, drain or source
+       on P1X, P2X, P2DX, RSTX, GATEP or GATEN. The boost capacitors were made a small
+       multiple of their loads, so the boosted level is VCM + 0.6 to 0.75 VDD.
+     - the goal on ``bootstrap.stress_margin_v`` at every corner (open, see the
+       pending list)
+   * - L4
+     - The bootstrap pulled N from VDD to the bottom plate in about 60 ps at turn-on,
+       which overstressed its devices and stopped ngspice with "timestep too small", so
+       the macro benches ran at trtol = 1.
+     - medium
+     - The GATE pull-down ends on the bottom plate, the bottom plate is tied to VIN on
+       P1D and held with the cascode node until P1DL. The macro benches run at the
+       default trtol.
+     - ``bootstrap`` at every corner; the bench minutes of the README
+   * - L5
+     - ``valid_after_settle`` read -67 ns at ss_cold: integrator 2's output common mode
+       stepped by 7 mV when reset ended, in the cycle of VALID.
+     - medium
+     - Reset ends 8 cycles before VALID, so the step has settled when VALID rises. The
+       count and the wake-up are unchanged.
+     - ``modulator`` at every corner (``valid_margin_ns``, ``t_valid_us``)
+   * - L6
+     - OTA 1's DC gain was 53.6 dB against the plan's 60 dB, and its gain at the ends
+       of the swing was printed nowhere.
+     - medium
+     - The ``ota`` benches print ``dc_gain_db`` and the gain at the ends of the swing
+       (``gain_lo_db``, ``gain_hi_db`` at -+0.42 V differential, ``gain_half_lo_db``,
+       ``gain_half_hi_db`` at -+0.21 V). Longer NMOS cascodes and sinks and a wider pair
+       give 58.2 dB at tt. The plan's 60 dB is not reached, and the margin on SNDR and
+       IM3 with that gain curve waits for the model.
+     - ``ota1`` and ``ota2`` at every corner; the model (pending)
+   * - L7
+     - The planted power-down fault cannot be caught, because the StrongARM is held in
+       reset and the sequencer clears DOUT and VALID itself.
+     - low
+     - It stays in as a listed miss. The next circuit fault wires C22 uncrossed.
+     - the ``[[fault]]`` on ``spec:stf_suppression``
+   * - L8
+     - The boosted nodes reached their rails only through off clamps, so the operating
+       points converged only by ngspice's transient fallback.
+     - medium
+     - Each boosted node has a power-down clamp to VCM, and the summing nodes a
+       PD-gated path to the outputs. Amplifier internals and capacitor plates still
+       float in power-down, so at ss_cold the whole core's operating point still
+       failed, and the macro benches start from a 10 ns supply ramp with PD high.
+     - the operating point of every bench (no fallback note); the floating nodes are
+       listed as open
+   * - L9
+     - Integrator 1's reset switch was a 2 um NMOS on the logic-level RST, so v1 swung
+       between -0.30 and +0.17 V during reset at ss_cold.
+     - medium
+     - The reset switches sit on RSTX, the booster's phase 2 while RST is high.
+     - ``modulator`` prints ``reset_v1_max_mv`` and ``reset_v2_max_mv``, the largest
+       differential output 0.5 ns before each clock edge during reset

@@ -24,6 +24,13 @@ Start-up took 440 ns at ss_cold
    The amplifier gates load VBN and VBP. The kick is stronger and lasts until VBN is
    near its final value, which gives 102 ns.
 
+Integrator 1 was not held in reset
+   Its reset switch was a 2 um NMOS on the logic-level RST, about 100 kOhm at VCM at
+   ss_cold, while the DAC kept moving a packet every cycle, so v1 swung between -0.30 and
+   +0.17 V during the 48 reset cycles at ss_cold. The reset switches sit on RSTX, the
+   booster's phase 2 while RST is high, with 0.5 um partners on PD that give the summing
+   nodes a DC path in power-down.
+
 Integrator 1 took 15 ns to settle at tt
    A small cascode current, chosen for gain, starved one output while it slewed. The
    cascodes now carry half the tail current (11 ns at tt), which costs about 6 dB of
@@ -59,12 +66,48 @@ The ota benches' loop gain read wrong
    A sign error in the current ratio of the double injection. The network-side current
    is 1 + i_out.
 
+The phase-margin benches closed the wrong loop
+   They hung C21 and Cq1 (Cq2 for OTA 2) on the outputs, but in phase 2 those plates are
+   on VCM. OTA 1 read 61.1 degrees at ff_hot where the phase-2 network as wired gives
+   49.2. Each bench now builds both phases' networks from the netlists and prints the
+   lower margin.
+
+The phase-2 loop gain read +207 degrees at the UGF
+   The voltage and current copies of the double injection shared VCM, VREF and the bias,
+   and the current injection drives its copy about 1000 times harder. Each copy has its
+   own bias block and pin sources.
+
+The summing node sat 145 mV above the output in the phase-margin bench
+   Gate current of the boosted top-plate switch flowed through the 1 GOhm resistors that
+   close the loop at DC. They are 10 MOhm.
+
+The fold pole sat near 300 MHz
+   PMOS cascodes of 0.7 um left 52 degrees at ff_hot in phase 2. They are 80u/0.3u, with
+   the bias diodes and the replica at the same length and density.
+
+OTA 1 gain stays below 60 dB (open)
+   The kit's NMOS reaches a gm/gds of only 15 to 30 at any length, so the NMOS side caps
+   the output resistance at about 58 dB (tt), and at the ends of a 0.42 V swing on each
+   output ss_hot leaves 0.33 V for two saturated devices (47 dB). Longer inputs, 2 um
+   PMOS sources and more current did not reach 60 dB. Gain boosting of the NMOS cascodes
+   or a second stage would.
+
+OTA 1 input offset is 1.5 mV sigma (open)
+   Forty fixed-seed draws of the first amplifier alone in unity feedback read 1.54 mV
+   sigma before the input pair was doubled. Through the shared sampling capacitor that
+   offset reaches the input one to one, and the stf draws read up to 1.45 %FS against
+   the 0.6 %FS row.
+
 Clocks and bootstrap
 --------------------
 
-The booster's operating point fails at ss_cold
-   The boosted nodes connect only through off clamps, so a transient operating point
-   leaves them near 0 V. Every bench starts with PD high.
+The booster's operating point failed at ss_cold
+   The boosted nodes connected only through off clamps, so a transient operating point
+   left them near 0 V. Each boosted node now has a cascoded power-down clamp to VCM,
+   which the bias pulls to VSS in power-down. Other nodes still float in power-down
+   (amplifier internals, capacitor plates), so at ss_cold the operating point of the
+   whole core still failed. The macro benches now start from a 10 ns supply ramp with PD
+   high, whose operating point is that of the unpowered macro.
 
 The first bootstrap overstressed its devices at turn-on
    Its kick charged GATE while the bottom plate floated, pulling it to -0.33 V with
@@ -85,12 +128,33 @@ The first bootstrap released its switches late
    constant-Vgs driver with its pull-down started from P1DB, which releases GATE 0.1 to
    0.3 ns before P2X rises.
 
-The bootstrap still exceeds VDD for tens of picoseconds (open)
-   At turn-on GATE is charged through the bottom plate's small capacitance to ground,
-   because the boot capacitor is in series, so the bottom plate and N dip to -0.26 V at
-   ss_cold. At turn-off the lower device of the pull-down stack drops before GATE has
-   come down to VDD. Three designs were tried, and the stress margin stays at
-   -0.2 to -0.29 V.
+The bootstrap exceeded VDD for tens of picoseconds
+   At turn-on GATE was charged through the bottom plate's small capacitance to ground,
+   because the boot capacitor is in series, so the bottom plate and N dipped to -0.26 V
+   at ss_cold. At turn-off the lower device of the pull-down stack dropped before GATE
+   had come down to VDD. Three designs left the margin at -0.2 to -0.29 V. The fourth
+   ends the GATE pull-down on the bottom plate instead of VSS, ties the bottom plate to
+   VIN on P1D and holds it and the cascode node until a late phase P1DL, three stages
+   after P1D. The boot capacitor grew from 0.6 to 1 pF to keep the gate about 0.9 VDD
+   above VIN. What is left of the bootstrap's own stress is 15 to 30 mV of clock
+   overshoot at gates whose source sits on a rail.
+
+Boosted switches saw up to 1.45 V
+   With 1 pF boost capacitors the boosted level was VCM + 0.9 VDD, so a switch whose far
+   side was still at VIN or at an integrator output saw more than VDD. The capacitors
+   were made a small multiple of their load, so the level is VCM + 0.6 to 0.75 VDD.
+
+The drawn integrator 1 pulled the boosted levels down
+   With the boost capacitors sized for the schematic, integrator 1's wiring as drawn
+   (85 fF on P2X, 43 fF on P1X) dropped P2X to about VCM + 0.5 VDD at ss_cold. The CMFB
+   switch to VCM then stayed off in phase 2, the Cr top plate followed the output, and
+   the output common mode settled 0.19 V above VCM, which left the settling at 64 ns.
+   The P1X and P2X capacitors were enlarged to 0.19 and 0.27 pF for the drawn load.
+
+Boosted power-down clamp of RSTX sees 1.45 V at ff_hot (open)
+   The cascode of the RSTX power-down clamp reads the worst stress pair of the bootstrap
+   bench (-0.13 V of margin at ff_hot) since integrator 1 is simulated as drawn. Its
+   cause was not found in this pass.
 
 The booster's low level starts at 0.29 V at ss_cold (open)
    Its 1 um clamps are slow to bring the boosted nodes up to VCM after power-down, so
@@ -120,6 +184,11 @@ Comparator offset is about 10 mV sigma against 5 mV (open)
 Sequencer
 ---------
 
+VALID rose before integrator 2's common mode had settled at ss_cold
+   Integrator 2's output common mode stepped by 7 to 10 mV when reset ended, which was
+   the cycle of VALID, and settled 67 to 101 ns later. Reset now ends 8 cycles before
+   VALID. The count and the wake-up are unchanged, and the sequencer grew to 418 MOS.
+
 The first counter took 472 MOS
    A 6-bit binary counter. A 6-bit LFSR counts the 48 cycles with 370 MOS.
 
@@ -131,14 +200,41 @@ The co-simulated RST stayed low for 17 ns
    Icarus starts the RTL's always blocks after time zero, so a PD high from the start
    went unseen. The RTL's PD is held low for the first 10 ps to give it an edge.
 
+Layout
+------
+
+Every array row carried every net
+   The first array drawing ran one Metal3 track of each of the 14 nets under every row.
+   Adjacent tracks coupled 200 to 300 fF, between the summing nodes, across the outputs
+   and in parallel with Ci1 (224 fF between SUMN and OUTP). Ci1 now sits in whole rows
+   strapped on TopMetal1 with bridged bottom plates, and only the two mixed rows take
+   each unit to a track.
+
+The CMFB control node picked up the sampling capacitor's bottom plate
+   With the tracks in name order, CMC ran beside BOTP (34 fF). The tracks and trunks are
+   now ordered in groups with VSS between them, and the two signal halves are mirrored
+   about a VSS so that each net has the same neighbours as its twin.
+
+Coupling between Cs1's plates raised a1 by 5%
+   With BOTP beside TOPP along the trunks, a1 read 0.210 and the suppression 20.8 dB at
+   tt. A Cs1 top plate now only has VSS and its summing node beside it (a1 0.203,
+   26.9 dB).
+
+Integrator 1 as drawn settles slower than its schematic (open)
+   Its wiring adds about 250 fF to each output, 120 fF to each summing node and 80 fF to
+   each fold node. Integrator 1 as drawn settles in 10.9 ns at tt and 17.1 ns at ss_cold
+   against 8.3 and 13.4 ns for its schematic in the same bench (``signoff sim
+   signoff/kavnotch.toml settle`` with and without ``--schematic``).
+
 Simulation
 ----------
 
 Whole-macro runs stopped with "timestep too small"
-   At some CLK rises a bootstrap turns on and pulls its node N from VDD to the bottom
+   At some CLK rises a bootstrap turned on and pulled its node N from VDD to the bottom
    plate in about 60 ps, and ngspice could not find a step through it with trtol at 7,
    with gear integration, with more iterations a step or with shunt resistors. A trtol
-   of 1 gets through, at about 1.5 times the run time (open as bench-time).
+   of 1 got through at about 1.5 times the run time. With the redrawn bootstrap the
+   edge is gone and the benches run at the default trtol.
 
 The tone bench drove -12 dBFS
    Its amplitude parameter halved the full-scale span. The first run read 42 dB

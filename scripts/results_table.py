@@ -60,18 +60,34 @@ def cell(entries):
     return f"{low:.4g}" if low == high else f"{low:.4g} to {high:.4g}"
 
 
-def table(rows, limits):
-    lines = ["| row | limit | unit | " + " | ".join(CORNERS) + " | mismatch (draws) | netlist |",
-             "|---|---|---|" + "---|" * len(CORNERS) + "---|---|"]
+def table_rows(rows, limits, corners):
+    """Header and one list of cells a row."""
+    header = ["row", "limit", "unit"] + corners + ["mismatch (draws)", "netlist"]
+    body = []
     for name in sorted(rows):
         where = rows[name]
-        limit = limits.get(name, "")
         unit = next(iter(where.values()))[1]
-        cells = [cell([v for w, v in where.items() if w == corner]) for corner in CORNERS]
+        cells = [cell([v for w, v in where.items() if w == corner]) for corner in corners]
         draws = [v for w, v in where.items() if " sample " in w]
         mismatch = f"{cell(draws)} ({len(draws)})" if draws else ""
         kinds = sorted({v[2] for v in where.values()})
-        lines.append(f"| {name} | {limit} | {unit} | " + " | ".join(cells) + f" | {mismatch} | {', '.join(kinds)} |")
+        body.append([name, limits.get(name, ""), unit] + cells + [mismatch, ", ".join(kinds)])
+    return header, body
+
+
+def table(rows, limits, corners=CORNERS):
+    header, body = table_rows(rows, limits, corners)
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(line) + " |" for line in body]
+    return "\n".join(lines)
+
+
+def rst_table(rows, limits, corners):
+    header, body = table_rows(rows, limits, corners)
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for line in [header] + body:
+        lines.append("   * - " + (line[0] or " "))
+        lines += [f"     - {entry}" if entry else "     -" for entry in line[1:]]
     return "\n".join(lines)
 
 
@@ -84,7 +100,11 @@ def main():
     parser.add_argument("--limits", action="append", required=True, type=pathlib.Path)
     parser.add_argument("--run", required=True, help="the run that made the figures, in words")
     parser.add_argument("--readme", type=pathlib.Path, default=pathlib.Path("README.md"))
+    parser.add_argument("--corners", help="corners to tabulate, comma-separated (default: the sign-off corners)")
+    parser.add_argument("--rst", type=pathlib.Path,
+                        help="write the table into this file's results markers as reStructuredText instead")
     args = parser.parse_args()
+    corners = args.corners.split(",") if args.corners else CORNERS
 
     if len(args.netlist) != len(args.values):
         sys.exit("error: give one --netlist for each --values")
@@ -95,13 +115,16 @@ def main():
     limits = {}
     for path in args.limits:
         limits.update(read_limits(path))
-    text = args.readme.read_text()
-    if BEGIN not in text or END not in text:
-        sys.exit(f"error: {args.readme} has no results markers")
-    body = f"{BEGIN}\nFigures from {args.run}.\n\n{table(rows, limits)}\n{END}"
-    head, rest = text.split(BEGIN, 1)
-    _, tail = rest.split(END, 1)
-    args.readme.write_text(head + body + tail)
+    target = args.rst or args.readme
+    text = target.read_text()
+    begin, end = (f".. {BEGIN[5:-4]}", f".. {END[5:-4]}") if args.rst else (BEGIN, END)
+    if begin not in text or end not in text:
+        sys.exit(f"error: {target} has no results markers")
+    made = rst_table(rows, limits, corners) if args.rst else table(rows, limits, corners)
+    body = f"{begin}\n\nFigures from {args.run}.\n\n{made}\n\n{end}"
+    head, rest = text.split(begin, 1)
+    _, tail = rest.split(end, 1)
+    target.write_text(head + body + tail)
 
 
 if __name__ == "__main__":

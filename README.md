@@ -8,8 +8,9 @@ fs/19 = 1.554 MHz, so a narrowband interferer within ±2% of that frequency is s
 before decimation. The technique follows "ΣΔ-Modulator with High Nearby Interferers
 Suppression by Transmission Zeroes" (Moue and Matsuzawa, sections 3 and 4).
 
-The macro is first built at transistor level and works at the typical corner. Corners,
-mismatch, the model, the layout of integrator 1 and the logic flow follow.
+The macro is built at transistor level and runs at every corner. Integrator 1 is drawn
+by a klayout.db script, extracted, and simulated as drawn in every bench of the macro.
+The model and the logic flow follow.
 
 ## Block diagram
 
@@ -25,22 +26,25 @@ mismatch, the model, the layout of integrator 1 and the logic flow follow.
         +--------------------------------------> [quantizer: Cq1 V1 + Cq2 V2 + Cq3 VIN, StrongARM] --> D
                    |                                                                            |
                    +----------------------------------------------------------------------------+
- CLK --> [clockgen] --> P1 P2 P1D P2D STROBE --> [booster] --> P1X P2X P2DX (VCM + VDD)
+ CLK --> [clockgen] --> P1 P2 P1D P1DL P2D STROBE --> [booster] --> P1X P2X P2DX RSTX (above VCM)
  PD  --> [bias: beta multiplier, VCM divider]
- CLK, PD, D --> [sequencer] --> RST (integrator reset), DOUT, VALID
+ CLK, PD, D --> [sequencer] --> RST (integrator reset, boosted to RSTX), DOUT, VALID
 ```
 
 | cell | function | MOS |
 |---|---|---|
-| `integrator1`, `ota1` | folded-cascode OTA with SC CMFB on a replica reference, shared Cs1 for input and DAC, reset | 34 + 11 |
-| `integrator2`, `ota2` | the same at half current, crossed feedforward branch C22, bottom plates tied to VCM in phase 2 | 38 + 11 |
-| `quantizer` | passive sum of Cq1, Cq2, Cq3, StrongARM latch, output latch, PD clear | 53 |
-| `bootstrap` (two) | constant-Vgs gate for the input switches of one pin | 2 × 10 |
-| `booster` | phases boosted to VCM + VDD for the switches at VCM | 15 |
-| `clockgen` | non-overlapping and delayed phases, latch strobe | 48 |
+| `integrator1`, `ota1` | folded-cascode OTA with SC CMFB on a cascoded replica reference, shared Cs1 for input and DAC, boosted reset; drawn | 37 + 11 |
+| `integrator2`, `ota2` | the same at half current, crossed feedforward branch C22, bottom plates tied to VCM in phase 2 | 41 + 11 |
+| `quantizer` | passive sum of Cq1, Cq2, Cq3, StrongARM latch, output latch for the DAC's 100 fF, PD clear | 53 |
+| `bootstrap` (two) | constant-Vgs gate for the input switches of one pin, pull-down on the bottom plate | 2 × 14 |
+| `booster` | phases boosted to VCM + 0.6 to 0.75 VDD for the switches at VCM, RST-gated phase 2, power-down clamps | 27 |
+| `clockgen` | non-overlapping and delayed phases, late phase P1DL, latch strobe | 54 |
 | `bias` | beta multiplier on rppd with start-up, power-down, VCM divider | 21 |
-| `sequencer` | SystemVerilog, synthesised by Yosys to sg13g2_stdcell | 370 |
-| `kavnotch_sdm` | top level with estimated wire loads | |
+| `sequencer` | SystemVerilog, synthesised by Yosys to sg13g2_stdcell | 418 |
+| `kavnotch_sdm` | top level with estimated wire loads between the blocks | |
+
+The analog blocks hold 283 MOS against the plan's 300, and the sequencer 418 against 400,
+since reset now ends 8 cycles before VALID on a flop of its own.
 
 ## Pins
 
@@ -56,60 +60,40 @@ mismatch, the model, the layout of integrator 1 and the logic flow follow.
 
 ## Results
 
-Figures from `signoff run signoff/kavnotch.toml` in the CI run of a clean clone on
-2026-12-23, on the schematic with estimated wire loads. tt is 1.2 V and 27 C, ss_cold
-1.08 V and -40 C, ss_hot 1.08 V and 85 C, ff_hot 1.32 V and 85 C. Rows that the
-specification gives at fewer corners are blank elsewhere.
+The table is written by `scripts/results_table.py` from the `values.csv` files of one
+run of both configurations, named in its first line. tt is 1.2 V and 27 C, ss_cold 1.08 V
+and -40 C, ss_hot 1.08 V and 85 C, ff_hot 1.32 V and 85 C, and a mismatch figure is the
+range over the fixed-seed draws at tt. Every bench of the macro simulates integrator 1 as
+drawn and extracted (capacitance only) and the other blocks as schematics with estimated
+wire loads between them. Rows that the specification gives at fewer corners are blank
+elsewhere, and rows of the model and the logic are not built yet.
 
-| row | limit | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|---|
-| SNDR, -6 dBFS tone at 194.28 kHz (`tone`) | >= 48 dB | 54.3 dB | | | |
-| wake-up, PD release to VALID (`modulator`) | <= 2 us | 1.677 us | 1.677 us | 1.677 us | 1.676 us |
-| VALID after bias and CM settled (`modulator`) | >= 0 ns | 1321 ns | **-67 ns** | 1355 ns | 1355 ns |
-| sinc2 error at +-0.25 FS (`modulator`) | <= 1 %FS | 0.10 | 0.20 | 0.15 | 0.24 |
-| active power (`modulator`) | <= 3 mW | 0.47 mW | | | |
-| integrator 1 settling to 0.1% (`settle`) | <= 14 ns | 11.1 ns | 12.1 ns | 9.9 ns | 12.3 ns |
-| PD supply current (`pd`) | <= 5 uA | | | | 0.61 uA |
-| DOUT and VALID with PD high (`pd`) | <= 0.1 V | 0.17 mV | 0.39 mV | 0.23 mV | 0.14 mV |
-| OTA 1 phase margin (`ota1`) | >= 60 deg | 64.1 | 68.8 | 68.7 | 61.1 |
-| OTA 2 phase margin (`ota2`) | >= 60 deg | 72.0 | 75.6 | 75.5 | 69.5 |
-| bias start-up (`bias`) | <= 500 ns | 184 ns | 131 ns | 235 ns | 176 ns |
-| OTA 1 input CM less VCM (`modulator`, own row) | +-0.1 V | +27 mV | +16 mV | +18 mV | +42 mV |
-| OTA 2 input CM less VCM (`modulator`, own row) | +-0.1 V | +19 mV | -13 mV | -8 mV | +50 mV |
-| bootstrap stress margin (`bootstrap`, goal) | >= 0 V | **-0.225 V** | **-0.288 V** | **-0.220 V** | **-0.205 V** |
+<!-- results: generated by scripts/results_table.py, do not edit by hand -->
+<!-- end of results -->
 
-Misses are in bold. At ss_cold the output common mode of integrator 2 steps by about
-7 mV when reset ends and settles 67 ns after VALID. The bootstrap overshoots VDD for
-tens of picoseconds at turn-on and turn-off (doc/failures.rst).
+Rows missed in that run stand in `signoff/pending` with their reasons, as do the STF
+offset over the draws, the settling of integrator 1 as drawn at the slow corners, the
+bootstrap stress goal, the tone bench's tolerance and the parts of the specification not
+built yet. The plan's block budgets that no row holds are missed as follows: OTA 1's DC
+gain is 58.2 dB at tt against 60 dB (`ota1` bench, `dc_gain_db`), and the comparator
+offset has not been measured again since the six-draw estimate of about 10 mV sigma
+against 5 mV. doc/failures.rst keeps these with the other design failures.
 
-The STF, NTF, peak SNDR, IM3 and model-agreement rows wait for the `stf` bench and the
-model, and the logic rows for the sequencer's logic bench and flow. They, and every miss
-above, stand in `signoff/pending` with their reasons.
+![Layout of integrator 1](doc/integrator1_layout.png)
 
-The whole-macro benches run with ngspice's trtol at 1, because at its default of 7 the
-transient stops with "timestep too small" at some turn-ons of the bootstrap. That makes
-`modulator` take more than its 25-minute budget at ss_cold, so its time-out is 45
-minutes (pending as bench-time).
-
-The tone record is 608 points, so its SNDR scatters by several dB with the noise
-pattern. On the ideal loop the same measurement reads 51 to 60 dB over 16 tone phases,
-and its mean lies within 1 dB of a 2^16-point record (`tests/test_measure.py`). The same
-design read 61.1 dB at ngspice's default tolerance and 57.8 dB at reltol = 1e-4, before
-the CMFB change, which is more than a tenth of the margin, so the tolerance check of the
-plan is not met for `tone`. It was not run for `modulator`.
-
-Three block budgets of the plan are missed by the first cut, with no locked row on them
-yet: the OTA DC gain is 53.6 dB against 60 dB for OTA 1 (scratch DC sweep at tt), the
-comparator's offset is about 10 mV sigma against 5 mV (six mismatch draws of the
-quantizer's own bench at tt), and the bias block draws 111 uA at ff_hot against 0.1 mA.
-doc/failures.rst keeps these with the other open failures.
+`doc/integrator1_layout.png` is written by `scripts/plot_layout.py` (`make
+doc/integrator1_layout.png`) from the GDS that `make` builds. The unit array of Cs1, Ci1
+and the CMFB capacitors sits on top inside its dummy ring, with Ci1 in whole rows and the
+Cs1, Cc and Cr units in the two mixed rows in the middle. Below it are the summing-node
+switches, the amplifier's facing rows (input pair in common centroid with dummies, PMOS
+sources and cascodes), the sinks, the PMOS switches and the NMOS switches. Every net runs
+to a Metal4 trunk on the right.
 
 ![Spectrum of DOUT in the tone bench](doc/tone_spectrum.png)
 
 `doc/tone_spectrum.png` is written by `scripts/plot_tone.py` from the `tone.dat` of a
-`signoff sim signoff/kavnotch.toml tone --corner tt` run of the same design, which read
-54.3 dB.
-
+`signoff sim signoff/kavnotch.toml tone --corner tt` run of the first cut, which read
+54.3 dB; it was not redrawn for this design.
 
 ## Set-up
 
@@ -117,14 +101,22 @@ The project needs `signoff`, the sign-off command installed on the design machin
 with ngspice 45, Yosys (with read_slang), Icarus Verilog and the IHP SG13G2 kit under
 `$PDK_ROOT`. Python 3.11 needs numpy, scipy, matplotlib and pytest.
 
-    make          # builds the sequencer's netlist from its RTL
-    make check    # runs the Python tests, then signoff run signoff/kavnotch.toml
+    make          # builds the sequencer's netlist and integrator 1's GDS
+    make check    # runs the Python tests, then signoff run on both configurations
 
 Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN means
 that every failing item stands in `signoff/pending`, which CI prints.
 
-`make settle-cm` runs the `settle` bench at ss_cold with the input common mode 50 mV
-above and below the references' common mode. It is not part of CI.
+Three targets run outside CI. `make settle-cm` runs the `settle` bench at ss_cold with the
+input common mode 50 mV above and below the references' common mode. `make crossings` runs
+each block's shortest bench at the crossings of the ranges (`corners/crossings.toml`,
+results in doc/corners.rst). `make tone-tolerance` runs `tone` at the default tolerance
+and at reltol = 1e-4.
+
+`signoff/kavnotch.toml` judges the macro (kind models, with integrator 1's layout key),
+and `signoff/integrator1.toml` the drawn integrator 1 alone (kind analog: DRC, LVS,
+extraction and its settling row). The layout needs Python with the klayout module
+(`$PYTHON_EXE`, or `KLAYOUT_PYTHON=...` for make).
 
 ## Layout of the project
 
@@ -133,8 +125,9 @@ above and below the references' common mode. It is not part of CI.
 | `cells/` | one hand-written SPICE subcircuit a block, and the top level |
 | `rtl/` | the sequencer |
 | `benches/` | ngspice decks and their post scripts |
-| `kavnotch/` | measurement code (sinc2, SNDR, edges, supply power) and the ideal loop |
-| `scripts/` | Yosys script and the netlist converter |
-| `signoff/` | the configuration, its locked limits and the pending list |
+| `kavnotch/` | measurement code (sinc2, SNDR, edges, supply power), the loop-coefficient fit, the linear loop and the ideal loop |
+| `scripts/` | Yosys script, netlist converter, layout script, plots and the results table |
+| `signoff/` | both configurations, their locked limits and the pending list |
+| `corners/` | configurations of the runs outside CI (crossings, tone tolerance) |
 | `tests/` | Python tests, their cases, and planted faults |
-| `doc/` | design review and design failures |
+| `doc/` | design review, design failures, corner crossings and the pictures |
