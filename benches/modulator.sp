@@ -1,5 +1,6 @@
 * kavnotch_sdm modulator: wake-up, then 128 cycles at +0.25 FS and 128 at -0.25 FS
-* 20-cycle ss_cold timing run with trtol=1: 131 s, about 6 s a cycle; 330 cycles here
+* 20-cycle ss_cold timing run of the first cut, at trtol=1: 131 s, about 6 s a cycle. This design
+* at the default trtol took 29 to 32 minutes a corner in a whole signoff run; 330 cycles here
 .include cells/kavnotch_sdm.spice
 .include build/sequencer/sequencer.spice
 

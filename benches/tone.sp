@@ -1,6 +1,7 @@
 * kavnotch_sdm tone: -6 dBFS at fs/152 (194.28 kHz), 608 cycles after 128 settling cycles
 * The sequencer runs as RTL through d_cosim behind kit output buffers. A 20-cycle ss_cold timing run
-* with trtol=1 took 48 s that way (about 2.3 s a cycle) and 131 s with its netlist; 800 cycles here.
+* of the first cut at trtol=1 took 48 s that way (about 2.3 s a cycle) and 131 s with its netlist;
+* 800 cycles here.
 .include cells/kavnotch_sdm.spice
 .include cells/sequencer_cosim.spice
 
