@@ -163,6 +163,14 @@ The booster's low level starts at 0.29 V at ss_cold (open)
 Quantizer
 ---------
 
+The quantizer remembers its last decision at ss_cold (open)
+   Its summing node carries 0.2 to 0.4 mV of the previous decision, which the stf bench
+   fits as a term of its own. The latch resets at the CLK rise and kicks the plates by
+   about 4 mV with the decision's sign, and the bottom plates have only about 0.5 ns left
+   before P2D falls. A trial that resets the latch at the P2D rise, holds the plates at
+   VCM in power-down and takes the decision off the A nodes through equal inverters read
+   0.015 mV and 3.5 mV of offset sigma in ten draws, and is not in this design.
+
 The latch input common mode climbed to 0.85 V in ten cycles
    Bottom plates only shorted across have no common-mode reference, so kickback built
    up each cycle. Each bottom plate now goes to VCM in phase 2.
@@ -222,9 +230,10 @@ Coupling between Cs1's plates raised a1 by 5%
 
 Integrator 1 as drawn settles slower than its schematic (open)
    Its wiring adds about 250 fF to each output, 120 fF to each summing node and 80 fF to
-   each fold node. Integrator 1 as drawn settles in 10.9 ns at tt and 17.1 ns at ss_cold
-   against 8.3 and 13.4 ns for its schematic in the same bench (``signoff sim
-   signoff/kavnotch.toml settle`` with and without ``--schematic``).
+   each fold node. In the whole signoff run integrator 1 as drawn settles in 10.9 ns at tt,
+   17.1 ns at ss_cold and 15.4 ns at ss_hot. Its schematic read 8.3 ns at tt and 11.1 ns
+   at ss_cold in the same bench (``signoff sim signoff/kavnotch.toml settle
+   --schematic``), before the boost capacitors were enlarged for the drawn load.
 
 Simulation
 ----------

@@ -40,9 +40,9 @@ def read_limits(path):
     """Limits of each [[spec]] row of a limits or configuration file, as text."""
     text = path.read_text()
     limits = {}
-    for block in re.split(r"\n(?=\[\[spec\]\])", text):
+    for block in re.split(r"\n(?=\[)", text):
         name = re.search(r'^name = "([^"]+)"', block, re.M)
-        if not name:
+        if not block.startswith("[[spec]]") or not name:
             continue
         low = re.search(r"^min = (\S+)", block, re.M)
         high = re.search(r"^max = (\S+)", block, re.M)
