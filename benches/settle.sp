@@ -53,6 +53,9 @@ VQD4 qd1n qd2s PWL(0 0 {tstep-tclk/4} 0 {tstep-tclk/4+200p} 25m)
 VQDCM qdcm 0 {vcm}
 XCLKD clk pd qp1 qp1b qp1d qp1db qp2 qp2b qp2d qp2db qstrobe qp1dl vdd vss clockgen
 * Its Cq3 switches see a constant input, so their gates sit on VDD rather than a bootstrap.
+* It shares the macro's P2DX, which its two top-plate switches load by about 2 fF more than
+* the macro does. The loop's own quantizer XQ below is there as integrator 1's load, and its
+* outputs drive nothing.
 XQD qd1p qd1n qdcm qdcm qdcm qdcm vdd vdd qstrobe qp1d qp1db qp2d qp2db p2dx pd d db qdcm vdd vss
 + quantizer
 * the sequencer's D input and the D and DB wires
@@ -60,7 +63,7 @@ XSEQD seqd vdd d vdd vss sg13g2_and2_1
 XW5 d vss cparasitic c=25f
 XW6 db vss cparasitic c=20f
 
-* the analog core of the macro, with its wire loads on the nets that integrator 1 drives
+* the analog core of the macro, with the top level's wire loads
 XCLK clk pd p1 p1b p1d p1db p2 p2b p2d p2db strobe p1dl vdd vss clockgen
 XBOOST p1 p1b p2 p2b p2d p2db vcm pd p1x p2x p2dx rst rstx vdd vss booster
 XBOOTP vinp p1d p1db pd gatep p1dl vdd vss bootstrap
@@ -77,6 +80,26 @@ XW2 v1n vss cparasitic c=20f
 XW3 p2x vss cparasitic c=40f
 XW4 p1x vss cparasitic c=40f
 XW7 rstx vss cparasitic c=30f
+XW8 p1d vss cparasitic c=40f
+XW9 p1db vss cparasitic c=40f
+XW10 p2d vss cparasitic c=40f
+XW11 p2db vss cparasitic c=40f
+XW12 p2dx vss cparasitic c=30f
+XW13 p1dl vss cparasitic c=20f
+XW14 strobe vss cparasitic c=15f
+XW15 gatep vss cparasitic c=25f
+XW16 gaten vss cparasitic c=25f
+XW17 vinp vss cparasitic c=30f
+XW18 vinn vss cparasitic c=30f
+XW19 v2p vss cparasitic c=15f
+XW20 v2n vss cparasitic c=15f
+XW21 vcm vss cparasitic c=50f
+XW22 vbn vss cparasitic c=30f
+XW23 vbnc vss cparasitic c=30f
+XW24 vbp vss cparasitic c=30f
+XW25 vbpc vss cparasitic c=30f
+XW26 vrefp vss cparasitic c=20f
+XW27 vrefn vss cparasitic c=20f
 
 .tran 0.5n {43*tclk}
 

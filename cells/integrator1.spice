@@ -79,7 +79,7 @@ XMDN4 XPN D VREFP VDD sg13_lv_pmos w=20u l=0.13u ng=4 ad=5.8p as=5.8p pd=40.58u 
 * RSTX is the booster's phase 2 while RST is high, so Ci is shorted in every integrating
 * phase of the count and the DAC packet leaves no charge on it. The PD devices give the
 * summing nodes a DC path in power-down.
-XMZP SUMN RSTX OUTP VSS sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u ; boosted, empties Ci1 within 4 ns of each phase 2 at ss_cold
+XMZP SUMN RSTX OUTP VSS sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u ; boosted, shorts the 1 pF Ci1 in each phase 2 of the count; with RSTX drawn low at the slow corners it holds v1 only to 50 to 110 mV
 XMZN SUMP RSTX OUTN VSS sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u ; as XMZP
 XMZQP SUMN PD OUTP VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u ; DC path only
 XMZQN SUMP PD OUTN VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u ; as XMZQP

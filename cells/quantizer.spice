@@ -194,8 +194,8 @@ XMRP R AN VDD VDD sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u 
 * D and DB are both driven one stage after the decision (PMOS from AP and AN, NMOS from S and R),
 * and a weak keeper holds them while the StrongARM resets. An SR latch of NOR gates took two more stages.
 * AP and AN carry the same loads whatever D holds, to avoid hysteresis toward the previous decision.
-XMDP D AP VDD VDD sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u ; about 100 fF at D (four DAC gates, wire, sequencer) within 0.3 ns at ss_cold
-XMDN D R VSS VSS sg13_lv_nmos w=2.5u l=0.13u ad=0.725p as=0.725p pd=6.58u ps=6.58u ; pulls D low one stage after the decision, same 100 fF
+XMDP D AP VDD VDD sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u ; four DAC gates, the sequencer and their wiring, D settled 0.35 ns before P2D at ss_cold in settle
+XMDN D R VSS VSS sg13_lv_nmos w=2.5u l=0.13u ad=0.725p as=0.725p pd=6.58u ps=6.58u ; pulls D low one stage after the decision, into the same load
 XMDBP DB AN VDD VDD sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u ; as XMDP
 XMDBN DB S VSS VSS sg13_lv_nmos w=2.5u l=0.13u ad=0.725p as=0.725p pd=6.58u ps=6.58u ; as XMDN
 XMKN1 D DB VSS VSS sg13_lv_nmos w=0.3u l=0.5u ad=0.087p as=0.087p pd=1.18u ps=1.18u ; keeper, weak against the drivers
