@@ -101,6 +101,12 @@ Figures from `.ci/run` on a clean clone of commit d465076 with an empty HOME, 20
 
 <!-- end of results -->
 
+After that run the `settle` bench gained the top level's wire loads on the phases, the
+bootstrapped gates, the inputs, VCM and the bias lines, which it had left out. With them
+integrator 1 as drawn settles in 11.2 ns at tt (`signoff sim signoff/kavnotch.toml settle
+--corner tt`) against 10.9 ns in the table. The other corners were not rerun before this
+page was written.
+
 Rows missed in that run stand in `signoff/pending` with their reasons, as do the STF
 offset over the draws, the settling of integrator 1 as drawn at the slow corners, the
 bootstrap stress goal, the tone bench's tolerance and the parts of the specification not
