@@ -103,9 +103,9 @@ Figures from `.ci/run` on a clean clone of commit d465076 with an empty HOME, 20
 
 After that run the `settle` bench gained the top level's wire loads on the phases, the
 bootstrapped gates, the inputs, VCM and the bias lines, which it had left out. With them
-integrator 1 as drawn settles in 11.2 ns at tt (`signoff sim signoff/kavnotch.toml settle
---corner tt`) against 10.9 ns in the table. The other corners were not rerun before this
-page was written.
+integrator 1 as drawn settles in 11.2, 17.5, 15.5 and 10.7 ns at tt, ss_cold, ss_hot and
+ff_hot, and D settles 0.43 to 0.71 ns before P2D (the `settle` runs of the clean-clone CI
+run of acce3e3), against the table's 10.9, 17.1, 15.4 and 10.6 ns.
 
 Rows missed in that run stand in `signoff/pending` with their reasons, as do the STF
 offset over the draws, the settling of integrator 1 as drawn at the slow corners, the
