@@ -15,25 +15,32 @@ from kavnotch.transfer import figures
 
 PERIOD = 1.0 / CLOCK_HZ
 
-# Input (full scale) and decision of each fitted cycle. The pattern is the best-conditioned
-# of 300000 seeded random draws for all three fits, leak and memory terms included, with
-# both states within 0.6 of full scale and the summing node at least 0.5 (about 25 mV)
-# from zero on the design coefficients, so the quantizer's decisions take both signs.
-INPUT = [-0.4, 0.2, 0.4, -0.2, 0.4, 0.4, 0.2, 0.2]
-DECISION = [-1, 1, 1, 1, 1, -1, -1, 1]
+# Input (full scale) and decision of each fitted cycle. Of 100000 seeded random draws with
+# both states within 0.6 of full scale and the summing node at least 0.5 (about 25 mV) from
+# zero on the design coefficients, this pattern lets an error in the sampled states move
+# the STF at DC, the in-band ripple, the suppression and the offset least, each taken
+# against its row's margin, with every term of fit_loop fitted.
+INPUT = [-0.3, 0.4, 0.4, -0.3, -0.1, 0.4, -0.4, -0.4]
+DECISION = [-1, -1, 1, 1, 1, 1, -1, 1]
 
 # Cycle k has phase 1 from k - 1/2 to k clock periods. PD falls a quarter period in and RST
-# in phase 1 of FIRST_CYCLE. The bias is then still a few percent short at ss_hot, where a
-# start two cycles later moved the suppression by 0.6 dB, and a start one cycle earlier
-# moved b1 by 1.3%. In reset D alternates, because the reset switch is slow at ss_cold
-# (0.1 us) and a steady DAC charge left integrator 1 at -0.15 of full scale when reset ended.
+# in phase 1 of the first fitted cycle. In reset D alternates, because the reset switch is
+# slow at ss_cold (0.1 us) and a steady DAC charge left integrator 1 at -0.15 of full scale
+# when reset ended.
 PD_RELEASE = 0.25
-FIRST_CYCLE = 4
+
+# The fit starts at the first of these cycles at which the boosted phase P2X has come
+# within BOOST_SETTLED of its level in the last cycle of the run. The booster's clamps are
+# slow after power-down, and at ss_cold a fit that started with P2X 6.5% short read 7 dB
+# of suppression where later starts read 28 dB. At tt and ff_hot P2X is within 3.5% by
+# cycle 4, and at every corner within 1% by cycle 8.
+STARTS = (4, 8)
+BOOST_SETTLED = 0.05
 SAMPLE_LEAD = 0.2e-9
 DECISION_DELAY = 0.4e-9
 EDGE = 200e-12
 
-NODES = ["v(v1p)", "v(v1n)", "v(v2p)", "v(v2n)", "v(xq.yp)", "v(xq.yn)", "v(dq)"]
+NODES = ["v(v1p)", "v(v1n)", "v(v2p)", "v(v2n)", "v(xq.yp)", "v(xq.yn)", "v(dq)", "v(p2x)"]
 
 # wire loads of the macro's top level
 WIRES = [
@@ -60,33 +67,41 @@ def steps(levels, times, start):
     return points
 
 
-def stop_time():
-    return (FIRST_CYCLE + len(INPUT)) * PERIOD
+def decision_in(cycle, first):
+    """D of a cycle: the pattern from the first fitted cycle on, alternating before it."""
+    if cycle >= first:
+        return DECISION[cycle - first]
+    return (-1) ** (first - cycle)
 
 
-def sample_times():
+def stop_time(first):
+    return (first + len(INPUT)) * PERIOD
+
+
+def sample_times(first):
     """End of phase 1 of each fitted cycle and of the one after the last."""
-    cycles = FIRST_CYCLE + np.arange(len(INPUT) + 1)
+    cycles = first + np.arange(len(INPUT) + 1)
     return cycles * PERIOD - SAMPLE_LEAD
 
 
-def deck(header, netlist, vdd, vcm, vref):
+def deck(header, netlist, vdd, vcm, vref, first):
     # the input moves early in phase 2, with the bootstrapped switches open
-    input_times = [(FIRST_CYCLE + n - 1) * PERIOD + 3e-9 for n in range(len(INPUT))]
+    input_times = [(first + n - 1) * PERIOD + 3e-9 for n in range(len(INPUT))]
     half = [0.5 * vref * u for u in INPUT]
     vinp = steps([vcm + h for h in half], input_times, vcm)
     vinn = steps([vcm - h for h in half], input_times, vcm)
 
     # D moves when the quantizer's own decision does, half a nanosecond after CLK falls
     # and before the delayed phase 2 closes the DAC switches
-    decisions = [(-1) ** (FIRST_CYCLE - k) for k in range(1, FIRST_CYCLE)] + DECISION
-    decision_times = [(k + 1) * PERIOD + DECISION_DELAY for k in range(len(decisions))]
+    cycles = range(1, first + len(DECISION))
+    decisions = [decision_in(k, first) for k in cycles]
+    decision_times = [k * PERIOD + DECISION_DELAY for k in cycles]
     high = [vdd if d > 0 else 0.0 for d in decisions]
     d = steps(high, decision_times, vdd - high[0])
     db = steps([vdd - h for h in high], decision_times, high[0])
 
     pd = [(0.0, vdd), (PD_RELEASE * PERIOD, vdd), (PD_RELEASE * PERIOD + EDGE, 0.0)]
-    t_rst = (FIRST_CYCLE - 0.4) * PERIOD
+    t_rst = (first - 0.4) * PERIOD
     rst = [(0.0, vdd), (t_rst, vdd), (t_rst + EDGE, 0.0)]
 
     wires = "\n".join(f"XW{i + 1} {net} vss cparasitic c={c}" for i, (net, c) in enumerate(WIRES))
@@ -134,7 +149,7 @@ XQ v1p v1n v2p v2n vinp vinn gatep gaten strobe p1d p1db p2d p2db p2dx pd dq dqb
 {wires}
 
 * Against reltol = 1e-4 the suppression moves by 0.04 dB at tt and 0.4 dB at ss_cold.
-.tran 1n {stop_time():.6e}
+.tran 1n {stop_time(first):.6e}
 
 .control
 set num_threads=1
@@ -142,46 +157,81 @@ set wr_singlescale
 set wr_vecnames
 save {saved}
 run
-wrdata stf.dat {saved}
+wrdata stf{first}.dat {saved}
 .endc
 .end
 """
 
 
-def simulate(directory, text):
-    path = os.path.join(directory, "stf.sp")
-    with open(path, "w") as handle:
+def simulate(directory, name, text):
+    with open(os.path.join(directory, name + ".sp"), "w") as handle:
         handle.write(text)
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    with open(os.path.join(directory, "stf.log"), "w") as log:
-        result = subprocess.run(["ngspice", "-b", "stf.sp"], cwd=directory, stdout=log,
+    with open(os.path.join(directory, name + ".log"), "w") as log:
+        result = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=directory, stdout=log,
                                 stderr=subprocess.STDOUT)
     seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     if result.returncode != 0:
-        raise RecordError(f"ngspice exited with {result.returncode}, see stf.log")
-    with open(os.path.join(directory, "stf.log")) as log:
+        raise RecordError(f"ngspice exited with {result.returncode}, see {name}.log")
+    with open(os.path.join(directory, name + ".log")) as log:
         for line in log:
             if "error" in line.lower() or "timestep too small" in line.lower():
                 raise RecordError(f"ngspice reported: {line.strip()}")
     return seconds
 
 
-def sample(path, vref, vdd):
-    """States and summing-node voltage at the end of each phase 1, in full-scale units,
-    and the quantizer's own decision of the cycle before (+1/-1)."""
+def read_record(path, first):
     w = read_table(path, ["time"] + NODES)
     t = w["time"]
-    times = sample_times()
-    if t[-1] < stop_time() * (1 - 1e-6):
-        raise RecordError(f"the record ends at {t[-1]:.4g} s, before {stop_time():.4g} s")
+    if t[-1] < stop_time(first) * (1 - 1e-6):
+        raise RecordError(f"the record ends at {t[-1]:.4g} s, before {stop_time(first):.4g} s")
     if np.any(np.diff(t) <= 0):
         raise RecordError("the record's time is not increasing")
+    return w
+
+
+def boost_shortfall(w, first):
+    """How far P2X's high level in the cycle before the first fitted one falls short of its
+    level in the last cycle, as a fraction of the latter."""
+    t = w["time"]
+
+    def high(cycle):
+        inside = (t > cycle * PERIOD) & (t < (cycle + 0.5) * PERIOD)
+        if np.count_nonzero(inside) < 2:
+            raise RecordError(f"the record holds no phase 2 of cycle {cycle}")
+        return float(np.max(w["v(p2x)"][inside]))
+
+    last = high(first + len(INPUT) - 1)
+    if last <= 0:
+        raise RecordError(f"P2X stays at {last:.3g} V in the last cycle")
+    return 1.0 - high(first - 1) / last
+
+
+def sample(w, vref, vdd, first):
+    """States and summing-node voltage at the end of each phase 1, in full-scale units,
+    and the quantizer's own decision of the cycle before (+1/-1)."""
+    t = w["time"]
+    times = sample_times(first)
     at = lambda p, n: (np.interp(times, t, w[p]) - np.interp(times, t, w[n])) / vref
     v1 = at("v(v1p)", "v(v1n)")
     v2 = at("v(v2p)", "v(v2n)")
     y = at("v(xq.yp)", "v(xq.yn)")[:-1]
     previous = 2.0 * sample_bits(t, w["v(dq)"], times[:-1], vdd) - 1.0
     return v1, v2, y, previous
+
+
+def settled_record(directory, header, netlist, vdd, vcm, vref):
+    """The record of the earliest start at which the macro had settled, and that start."""
+    for first in STARTS:
+        name = f"stf{first}"
+        seconds = simulate(directory, name, deck(header, netlist, vdd, vcm, vref, first))
+        print(f"ngspice took {seconds:.1f} s of CPU from cycle {first}", file=sys.stderr)
+        w = read_record(os.path.join(directory, name + ".dat"), first)
+        shortfall = boost_shortfall(w, first)
+        if shortfall <= BOOST_SETTLED:
+            return w, first
+        print(f"P2X was {100 * shortfall:.1f}% short at cycle {first}", file=sys.stderr)
+    raise RecordError(f"P2X had not settled by cycle {STARTS[-1]}")
 
 
 def measure():
@@ -195,15 +245,15 @@ def measure():
     except (KeyError, ValueError) as error:
         raise RecordError(f"the run's environment lacks {error}") from error
 
-    seconds = simulate(directory, deck(header, netlist, vdd, vcm, vref))
-    print(f"ngspice took {seconds:.1f} s of CPU", file=sys.stderr)
-
-    v1, v2, y, previous = sample(os.path.join(directory, "stf.dat"), vref, vdd)
-    fit = fit_loop(v1, v2, y, INPUT, DECISION, previous)
+    w, first = settled_record(directory, header, netlist, vdd, vcm, vref)
+    v1, v2, y, previous = sample(w, vref, vdd, first)
+    fit = fit_loop(v1, v2, y, INPUT, DECISION, previous, d_before=decision_in(first - 1, first))
     loop = fit.loop
     values = {
+        "first_cycle": first,
         "a1": loop.a1, "b1": loop.b1, "c1": loop.c1, "b2": loop.b2,
         "k1": loop.k1, "k2": loop.k2, "b3": loop.b3, "p1": loop.p1, "p2": loop.p2,
+        "m1": loop.m1,
         "quantizer_gain": fit.gain,
         "decision_memory": fit.memory,
         "offset_pct_fs": fit.offset_pct_fs,

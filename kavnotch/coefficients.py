@@ -45,14 +45,16 @@ def _checked(name, values, size):
     return values
 
 
-def fit_loop(v1, v2, y, u, d, previous=None):
+def fit_loop(v1, v2, y, u, d, previous=None, d_before=None):
     """Least-squares coefficients from one record, all in full-scale units.
 
     v1 and v2 are the integrator outputs at the end of phase 1 of cycles 0 to N, and
     y, u and d the summing-node voltage, input and decision of cycles 0 to N - 1.
     The quantizer's gain g is fitted with k1, k2 and b3 and then taken out at the
     design scale, b3 = 1.846. If the quantizer's own previous decisions are given, the
-    summing node's memory of them is fitted too and left out of the loop.
+    summing node's memory of them is fitted too and left out of the loop. If the
+    decision of the cycle before the record is given, integrator 1's memory of the
+    previous decision (m1) is fitted too and kept in the loop.
     """
     cycles = np.size(u)
     if cycles < MIN_CYCLES:
@@ -71,8 +73,14 @@ def fit_loop(v1, v2, y, u, d, previous=None):
             raise RecordError("previous holds values other than -1 and +1")
         terms.append(previous)
 
+    integrator1 = [u, d, v1[:-1]]
+    if d_before is not None:
+        if d_before not in (-1, 1):
+            raise RecordError("the decision before the record is not -1 or +1")
+        integrator1.append(np.concatenate([[d_before], d[:-1]]))
+
     # integrator leaks are fitted as p - 1
-    (b1, minus_a1, leak1, o1), r1 = _solve("integrator 1", [u, d, v1[:-1]], np.diff(v1))
+    (b1, minus_a1, leak1, *late, o1), r1 = _solve("integrator 1", integrator1, np.diff(v1))
     (c1, b2, leak2, o2), r2 = _solve("integrator 2", [v1[:-1], u, v2[:-1]], np.diff(v2))
     (q1, q2, q3, *memory, o3), r3 = _solve("quantizer", terms, y)
     if abs(q3) < 1e-9:
@@ -80,6 +88,6 @@ def fit_loop(v1, v2, y, u, d, previous=None):
 
     scale = DESIGN_B3 / q3
     loop = Loop(a1=-minus_a1, b1=b1, c1=c1, b2=b2, k1=q1 * scale, k2=q2 * scale,
-                b3=DESIGN_B3, p1=1.0 + leak1, p2=1.0 + leak2)
+                b3=DESIGN_B3, p1=1.0 + leak1, p2=1.0 + leak2, m1=-sum(late))
     return Fit(loop=loop, gain=float(q3 / DESIGN_B3), offsets=(o1, o2, o3 * scale),
                residuals=(r1, r2, r3), memory=float(sum(memory) * scale))

@@ -19,12 +19,14 @@ GRID_POINTS = 4001
 class Loop:
     """Coefficients of the three difference equations, in full-scale units.
 
-        v1[n+1] = p1 v1[n] + b1 u[n] - a1 d[n]
+        v1[n+1] = p1 v1[n] + b1 u[n] - a1 d[n] - m1 d[n-1]
         v2[n+1] = p2 v2[n] + c1 v1[n] + b2 u[n]
         y[n]    = k1 v1[n] + k2 v2[n] + b3 u[n]
 
     The quantizer is taken at gain 1 (d = y + e) at the design scale b3 = 1.846. Every
     coefficient enters with the sign that it has, so a sign slip in the circuit shows.
+    m1 is the part of integrator 1's DAC charge that follows the decision of the cycle
+    before, so the loop carries that decision as a third state.
     """
 
     a1: float
@@ -36,6 +38,7 @@ class Loop:
     b3: float
     p1: float = 1.0
     p2: float = 1.0
+    m1: float = 0.0
 
     @classmethod
     def design(cls):
@@ -44,10 +47,11 @@ class Loop:
 
     def matrices(self):
         """Closed-loop state matrices (A, B_u, B_e) and output row and feedthrough."""
-        step = np.array([[self.p1, 0.0], [self.c1, self.p2]])
-        input_gain = np.array([self.b1, self.b2])
-        feedback = np.array([-self.a1, 0.0])
-        output = np.array([self.k1, self.k2])
+        # states v1, v2 and the decision of the cycle before
+        step = np.array([[self.p1, 0.0, -self.m1], [self.c1, self.p2, 0.0], [0.0, 0.0, 0.0]])
+        input_gain = np.array([self.b1, self.b2, 0.0])
+        feedback = np.array([-self.a1, 0.0, 1.0])
+        output = np.array([self.k1, self.k2, 0.0])
 
         a = step + np.outer(feedback, output)
         b_u = input_gain + feedback * self.b3
@@ -61,7 +65,7 @@ class Loop:
         stf = np.empty(z.shape, dtype=complex)
         ntf = np.empty(z.shape, dtype=complex)
         for i, zi in enumerate(z):
-            resolvent = np.linalg.inv(zi * np.eye(2) - a)
+            resolvent = np.linalg.inv(zi * np.eye(a.shape[0]) - a)
             stf[i] = c @ resolvent @ b_u + d_u
             ntf[i] = c @ resolvent @ b_e + 1.0
         return stf, ntf
@@ -69,7 +73,7 @@ class Loop:
     def denominator_at_dc(self):
         """D(1) of NTF = (1 - 1/z)^2 / D(1/z), the closed-loop characteristic polynomial at z = 1."""
         a = self.matrices()[0]
-        return float(np.linalg.det(np.eye(2) - a))
+        return float(np.linalg.det(np.eye(a.shape[0]) - a))
 
     def poles(self):
         return np.linalg.eigvals(self.matrices()[0])
@@ -77,7 +81,7 @@ class Loop:
     def input_offset(self, o1, o2, o3):
         """Offset at the input that o1, o2 (integrators) and o3 (quantizer) amount to at DC."""
         a, _, b_e, c, _ = self.matrices()
-        states = np.linalg.solve(np.eye(2) - a, np.array([o1, o2]) + b_e * o3)
+        states = np.linalg.solve(np.eye(a.shape[0]) - a, np.array([o1, o2, 0.0]) + b_e * o3)
         decision = c @ states + o3
         return float(decision / self.transfers(0.0)[0][0].real)
 

@@ -63,9 +63,28 @@ def test_offset_of_ideal_integrators_comes_from_integrator_1_alone():
 
 
 def test_leaky_integrators_keep_the_dc_gain_below_one():
-    loop = Loop(**{**vars(Loop.design()), "p1": 0.99})
+    loop = Loop(**{**vars(Loop.design()), "p1": 0.99, "p2": 0.99})
     assert figures(loop)["dc_gain_db"] < 0
-    assert abs(loop.denominator_at_dc()) > 0.2
+    # (1 - p1 + a1 k1)(1 - p2) + a1 k2 c1
+    assert loop.denominator_at_dc() == pytest.approx(0.7766 * 0.01 + 0.2, rel=1e-9)
+
+
+def test_dac_memory_is_part_of_the_dc_feedback():
+    # With ideal integrators the DC gain is b1 / (a1 + m1), however the charge is split.
+    split = Loop(**{**vars(Loop.design()), "a1": 0.198, "m1": 0.002})
+    assert figures(split)["dc_gain_db"] == pytest.approx(0.0, abs=1e-9)
+    late = Loop(**{**vars(Loop.design()), "m1": 0.002})
+    assert figures(late)["dc_gain_db"] == pytest.approx(20 * np.log10(0.2 / 0.202), abs=1e-9)
+
+
+def test_dac_memory_adds_a_state_without_moving_the_design_loop():
+    design = Loop.design()
+    assert design.matrices()[0].shape == (3, 3)
+    assert sorted(np.abs(design.poles()))[0] == pytest.approx(0.0, abs=1e-12)
+    f = np.array([0.01, 0.05, 0.2]) * FS_HZ
+    late = Loop(**{**vars(design), "a1": 0.2 - 1e-3, "m1": 1e-3})
+    assert late.transfers(f)[0] == pytest.approx(design.transfers(f)[0], rel=0.05)
+    assert late.transfers(f)[0] != pytest.approx(design.transfers(f)[0], rel=1e-4)
 
 
 def test_unstable_loop_is_refused():
