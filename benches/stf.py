@@ -221,7 +221,8 @@ def sample(w, vref, vdd, first):
 
 
 def settled_record(directory, header, netlist, vdd, vcm, vref):
-    """The record of the earliest start at which the macro had settled, and that start."""
+    """The record of the earliest start at which the macro had settled, that start, and
+    how far P2X was short at it."""
     for first in STARTS:
         name = f"stf{first}"
         seconds = simulate(directory, name, deck(header, netlist, vdd, vcm, vref, first))
@@ -229,7 +230,7 @@ def settled_record(directory, header, netlist, vdd, vcm, vref):
         w = read_record(os.path.join(directory, name + ".dat"), first)
         shortfall = boost_shortfall(w, first)
         if shortfall <= BOOST_SETTLED:
-            return w, first
+            return w, first, shortfall
         print(f"P2X was {100 * shortfall:.1f}% short at cycle {first}", file=sys.stderr)
     raise RecordError(f"P2X had not settled by cycle {STARTS[-1]}")
 
@@ -245,12 +246,13 @@ def measure():
     except (KeyError, ValueError) as error:
         raise RecordError(f"the run's environment lacks {error}") from error
 
-    w, first = settled_record(directory, header, netlist, vdd, vcm, vref)
+    w, first, shortfall = settled_record(directory, header, netlist, vdd, vcm, vref)
     v1, v2, y, previous = sample(w, vref, vdd, first)
     fit = fit_loop(v1, v2, y, INPUT, DECISION, previous, d_before=decision_in(first - 1, first))
     loop = fit.loop
     values = {
         "first_cycle": first,
+        "p2x_short_pct": 100.0 * shortfall,
         "a1": loop.a1, "b1": loop.b1, "c1": loop.c1, "b2": loop.b2,
         "k1": loop.k1, "k2": loop.k2, "b3": loop.b3, "p1": loop.p1, "p2": loop.p2,
         "m1": loop.m1,
