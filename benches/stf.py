@@ -32,7 +32,7 @@ PD_RELEASE = 0.25
 # The fit starts at the first of these cycles at which the boosted phase P2X has come
 # within BOOST_SETTLED of its level in the last cycle of the run. The booster's clamps are
 # slow after power-down, and at ss_cold a fit that started with P2X 6.5% short read 7 dB
-# of suppression where later starts read 28 dB. At tt and ff_hot P2X is within 3.5% by
+# of suppression where later starts read 27 to 28 dB. At tt and ff_hot P2X is within 4% by
 # cycle 4, and at every corner within 1% by cycle 8.
 STARTS = (4, 8)
 BOOST_SETTLED = 0.05
