@@ -15,11 +15,12 @@ from kavnotch.transfer import figures
 
 PERIOD = 1.0 / CLOCK_HZ
 
-# Input (full scale) and decision of each fitted cycle. Of 100000 seeded random draws with
-# both states within 0.6 of full scale and the summing node at least 0.5 (about 25 mV) from
-# zero on the design coefficients, this pattern lets an error in the sampled states move
-# the STF at DC, the in-band ripple, the suppression and the offset least, each taken
-# against its row's margin, with every term of fit_loop fitted.
+# Input (full scale) and decision of each fitted cycle, picked by a random search over
+# 8-cycle patterns with both states within 0.6 of full scale and the summing node at least
+# 0.5 (about 25 mV) from zero on the design coefficients. Of those tried, this one lets an
+# error in the sampled states move the STF at DC, the in-band ripple, the suppression and
+# the offset least, each taken against its row's margin, with every term of fit_loop fitted.
+# The search itself is not part of the project.
 INPUT = [-0.3, 0.4, 0.4, -0.3, -0.1, 0.4, -0.4, -0.4]
 DECISION = [-1, -1, 1, 1, 1, 1, -1, 1]
 

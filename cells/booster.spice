@@ -27,7 +27,7 @@ XMK4N3 K4M RSTB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u
 * The P1X and P2X loads include integrator 1's wiring as drawn (about 85 fF on P2X and
 * 43 fF on P1X), and RSTX keeps the plate sized for the schematic.
 XC1 P1X K1 cap_cmim w=11u l=11u $ 0.19 pF
-XC2 P2X K2 cap_cmim w=13.2u l=13.2u $ 0.27 pF
+XC2 P2X K2 cap_cmim w=18.7u l=18.7u $ 0.55 pF, for the top-plate switch in integrator 1's settling loop at ss_cold
 XC3 P2DX K3 cap_cmim w=8.7u l=8.7u $ 0.11 pF
 XC4 RSTX K4 cap_cmim w=8.5u l=8.5u $ 0.11 pF
 

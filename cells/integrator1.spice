@@ -95,16 +95,16 @@ XCR1A RTP RBP cap_cmim w=5.72u l=5.72u
 XCR1B RTP RBP cap_cmim w=5.72u l=5.72u
 XCR2A RTN RBN cap_cmim w=5.72u l=5.72u
 XCR2B RTN RBN cap_cmim w=5.72u l=5.72u
-XMRP1 RTP P1D OUTP VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u ; CMFB, speed irrelevant
-XMRP2 RTP P1DB OUTP VDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u ; PMOS half of the CMFB gate, swing of +-0.21 V on OUTP
-XMRP3 RBP P1D CMC VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u ; narrow, its channel charge lands on Cr and CMC and offsets the output
-XMRP4 RTP P2X VCM VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u ; as XMRP3, 17 kOhm boosted is ample for Cr
-XMRP5 RBP P2D CMREF VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u ; as XMRP3
-XMRN1 RTN P1D OUTN VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u ; as XMRP1
-XMRN2 RTN P1DB OUTN VDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u ; as XMRP2
-XMRN3 RBN P1D CMC VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u ; as XMRP3
-XMRN4 RTN P2X VCM VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u ; as XMRP4
-XMRN5 RBN P2D CMREF VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u ; as XMRP5
+XMRP1 RTP P1D OUTP VSS sg13_lv_nmos w=4u l=0.13u ng=2 ad=1.16p as=1.16p pd=8.58u ps=8.58u ; at 1 um the gate left Cr some 20 mV short of the output at ss_cold, which set the output common mode 90 mV above VCM
+XMRP2 RTP P1DB OUTP VDD sg13_lv_pmos w=4u l=0.13u ng=2 ad=1.16p as=1.16p pd=8.58u ps=8.58u ; PMOS half of the CMFB gate, swing of +-0.21 V on OUTP
+XMRP3 RBP P1D CMC VSS sg13_lv_nmos w=1.5u l=0.13u ad=0.435p as=0.435p pd=3.58u ps=3.58u ; passes CMC near 0.4 V on a 1.08 V gate at ss_cold, where 0.3 um left Cr unsettled and the common mode crept for a microsecond
+XMRP4 RTP P2X VCM VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u ; P2X is only some 0.65 V above VCM, and at 0.3 um Cr stopped 70 mV short of VCM at ss_cold
+XMRP5 RBP P2D CMREF VSS sg13_lv_nmos w=1.5u l=0.13u ad=0.435p as=0.435p pd=3.58u ps=3.58u ; as XMRP3
+XMRN1 RTN P1D OUTN VSS sg13_lv_nmos w=4u l=0.13u ng=2 ad=1.16p as=1.16p pd=8.58u ps=8.58u ; as XMRP1
+XMRN2 RTN P1DB OUTN VDD sg13_lv_pmos w=4u l=0.13u ng=2 ad=1.16p as=1.16p pd=8.58u ps=8.58u ; as XMRP2
+XMRN3 RBN P1D CMC VSS sg13_lv_nmos w=1.5u l=0.13u ad=0.435p as=0.435p pd=3.58u ps=3.58u ; as XMRP3
+XMRN4 RTN P2X VCM VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u ; as XMRP4
+XMRN5 RBN P2D CMREF VSS sg13_lv_nmos w=1.5u l=0.13u ad=0.435p as=0.435p pd=3.58u ps=3.58u ; as XMRP5
 
 * CMFB reference from a half-amplifier replica
 * The feedback holds VCM - CMREF across Cc, so the output common mode lands on
@@ -113,10 +113,10 @@ XMRN5 RBN P2D CMREF VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u
 * its cascoded sink closed as a diode, so CMREF tracks the mirror errors of
 * every corner.
 XMC1 RFOLD VBP VDD VDD sg13_lv_pmos w=10u l=1u ng=2 ad=2.9p as=2.9p pd=20.58u ps=20.58u ; 10 uA source
-XMC2 CMREF VBPC RFOLD VDD sg13_lv_pmos w=10u l=0.3u ng=2 ad=2.9p as=2.9p pd=20.58u ps=20.58u ; cascode, 5 uA
-XMC3 RFOLD VCM RTAIL VSS sg13_lv_nmos w=10u l=0.5u ng=2 ad=2.9p as=2.9p pd=20.58u ps=20.58u ; input at VCM, 5 uA
+XMC2 CMREF VBPC RFOLD VDD sg13_lv_pmos w=5u l=0.3u ad=1.45p as=1.45p pd=10.58u ps=10.58u ; cascode, 5 uA, one finger of the amplifier's
+XMC3 RFOLD VCM RTAIL VSS sg13_lv_nmos w=5u l=0.5u ad=1.45p as=1.45p pd=10.58u ps=10.58u ; input at VCM, 5 uA, one finger of the pair
 XMC4 RTAIL VBN VSS VSS sg13_lv_nmos w=5u l=1u ad=1.45p as=1.45p pd=10.58u ps=10.58u ; its share of the tail
-XMC6 CMREF VBNC RSINK VSS sg13_lv_nmos w=10u l=1.5u ng=2 ad=2.9p as=2.9p pd=20.58u ps=20.58u ; NMOS cascode, holds the sink at the amplifier's drain level
+XMC6 CMREF VBNC RSINK VSS sg13_lv_nmos w=5u l=1.5u ad=1.45p as=1.45p pd=10.58u ps=10.58u ; NMOS cascode, one finger of the amplifier's, holds the sink at its drain level
 XMC5 RSINK CMREF VSS VSS sg13_lv_nmos w=2.5u l=2u ad=0.725p as=0.725p pd=5.58u ps=5.58u ; sink, one finger of the amplifier sink, its gate on the cascode drain
 
 * amplifier

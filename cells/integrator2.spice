@@ -131,16 +131,16 @@ XCC1 OUTP CMC cap_cmim w=5.72u l=5.72u ; 50 fF, kept small because it loads the 
 XCC2 OUTN CMC cap_cmim w=5.72u l=5.72u
 XCR1 RTP RBP cap_cmim w=8.09u l=8.09u ; 100 fF, halves the offset from switch charge and loads the output in phase 1 only
 XCR2 RTN RBN cap_cmim w=8.09u l=8.09u
-XMRP1 RTP P1D OUTP VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u ; CMFB, speed irrelevant
-XMRP2 RTP P1DB OUTP VDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u ; PMOS half of the CMFB gate, swing of +-0.21 V on OUTP
-XMRP3 RBP P1D CMC VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u ; narrow, its channel charge lands on Cr and CMC and offsets the output
-XMRP4 RTP P2X VCM VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u ; as XMRP3, 17 kOhm boosted is ample for Cr
-XMRP5 RBP P2D CMREF VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u ; as XMRP3
-XMRN1 RTN P1D OUTN VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u ; as XMRP1
-XMRN2 RTN P1DB OUTN VDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u ; as XMRP2
-XMRN3 RBN P1D CMC VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u ; as XMRP3
-XMRN4 RTN P2X VCM VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u ; as XMRP4
-XMRN5 RBN P2D CMREF VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u ; as XMRP5
+XMRP1 RTP P1D OUTP VSS sg13_lv_nmos w=4u l=0.13u ng=2 ad=1.16p as=1.16p pd=8.58u ps=8.58u ; as in integrator 1, a narrow gate leaves Cr short of the output at ss_cold
+XMRP2 RTP P1DB OUTP VDD sg13_lv_pmos w=4u l=0.13u ng=2 ad=1.16p as=1.16p pd=8.58u ps=8.58u ; PMOS half of the CMFB gate, swing of +-0.21 V on OUTP
+XMRP3 RBP P1D CMC VSS sg13_lv_nmos w=1.5u l=0.13u ad=0.435p as=0.435p pd=3.58u ps=3.58u ; passes CMC near 0.4 V on a 1.08 V gate at ss_cold; its channel charge lands on Cr and CMC and offsets the output
+XMRP4 RTP P2X VCM VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u ; P2X is only some 0.65 V above VCM
+XMRP5 RBP P2D CMREF VSS sg13_lv_nmos w=1.5u l=0.13u ad=0.435p as=0.435p pd=3.58u ps=3.58u ; as XMRP3
+XMRN1 RTN P1D OUTN VSS sg13_lv_nmos w=4u l=0.13u ng=2 ad=1.16p as=1.16p pd=8.58u ps=8.58u ; as XMRP1
+XMRN2 RTN P1DB OUTN VDD sg13_lv_pmos w=4u l=0.13u ng=2 ad=1.16p as=1.16p pd=8.58u ps=8.58u ; as XMRP2
+XMRN3 RBN P1D CMC VSS sg13_lv_nmos w=1.5u l=0.13u ad=0.435p as=0.435p pd=3.58u ps=3.58u ; as XMRP3
+XMRN4 RTN P2X VCM VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u ; as XMRP4
+XMRN5 RBN P2D CMREF VSS sg13_lv_nmos w=1.5u l=0.13u ad=0.435p as=0.435p pd=3.58u ps=3.58u ; as XMRP5
 
 * CMFB reference from a half-amplifier replica
 * The feedback holds VCM - CMREF across Cc, so the output common mode lands on

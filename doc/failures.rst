@@ -228,12 +228,42 @@ Coupling between Cs1's plates raised a1 by 5%
    tt. A Cs1 top plate now only has VSS and its summing node beside it (a1 0.203,
    26.9 dB).
 
-Integrator 1 as drawn settles slower than its schematic (open)
+Integrator 1 as drawn settled in 17.5 ns at ss_cold
    Its wiring adds about 250 fF to each output, 120 fF to each summing node and 80 fF to
-   each fold node. In the whole signoff run integrator 1 as drawn settles in 10.9 ns at tt,
-   17.1 ns at ss_cold and 15.4 ns at ss_hot. Its schematic read 8.3 ns at tt and 11.1 ns
-   at ss_cold in the same bench (``signoff sim signoff/kavnotch.toml settle
-   --schematic``), before the boost capacitors were enlarged for the drawn load.
+   each fold node, and three effects then stacked up at 1.08 V and -40 C. The amplifier
+   slewed for about 8 ns of the step on its 80 uA tail. P2X, loaded by 97 fF of drawn
+   wiring, rose only about 0.65 V above VCM, which left the top-plate switch in the
+   settling loop barely on (dropping the extracted capacitance on P2X alone took the
+   figure from 17.9 to 13.4 ns). The reference, 50 Ohm with 100 pF at the pin, recovers
+   from the DAC packet with a 5 ns time constant and leaves a tail of about 0.1 % that
+   only fast main settling keeps clear of the 14 ns limit (with 0.5 Ohm in the bench the
+   same circuit read 10.7 ns). The amplifier now runs a 160 uA tail and the P2X boost
+   capacitor is 0.55 pF. The settle bench reads 13.1 ns at ss_cold.
+
+Integrator 1's output common mode crept for a microsecond at ss_cold
+   Every switch of the switched-capacitor common-mode feedback was sized at tt. At 1.08 V
+   and -40 C the 0.3 um switches on P2X left Cr 70 mV short of VCM, the 1 um
+   transmission gates left it 20 mV short of the outputs, and the 0.3 um switches to CMC
+   and CMREF passed their 0.4 V levels only slowly. The common mode then crept by about
+   2 mV a cycle, and with the first trial of a larger amplifier current it stuck at 0.74 V
+   with the PMOS side out of saturation. The switches are now 2 um to VCM, 4 um gates to
+   the outputs and 1.5 um to CMC and CMREF, in both integrators, and the settle bench
+   shows integrator 1's common mode within a few mV of VCM about 18 cycles after power-up
+   at ss_cold. A trial that put the CMFB switches on P1X and P2X instead pulled both
+   boosted phases down to 0.1 to 0.8 V, because each booster clamp is gated by the other
+   phase and loses its drive once that phase sags.
+
+OTA 1 lost 4 dB of gain with twice the current (open)
+   The 160 uA tail halves the output resistance of the 1 um PMOS sources and the short
+   PMOS cascodes, so the ota1 bench reads 54.2 dB at tt, 50.3 dB at ss_cold and 48.0 dB
+   at ss_hot (58.2 dB at tt before). Longer sources need a new bias reference length and
+   longer cascodes cost phase margin, which is 62.7 deg at ss_cold. Whether the loop keeps
+   its margins with this gain is a question for the model.
+
+The replica no longer matched the amplifier's finger densities
+   Doubling the amplifier current left the replica's cascodes and input at half the
+   amplifier's current density, so CMREF no longer tracked the sinks' drain voltage. The
+   replica is again one finger of each amplifier device.
 
 Simulation
 ----------

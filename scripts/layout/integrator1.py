@@ -375,17 +375,17 @@ SWITCHES = [
     ("XMQP", "nmos", 1, 0.13, 1, "OUTP", "PD", "VSS"),
     ("XMQN", "nmos", 1, 0.13, 1, "OUTN", "PD", "VSS"),
     ("XMQC", "nmos", 1, 0.13, 1, "CMC", "PD", "VSS"),
-    ("XMRP1", "nmos", 1, 0.13, 1, "RTP", "P1D", "OUTP"),
-    ("XMRN1", "nmos", 1, 0.13, 1, "RTN", "P1D", "OUTN"),
-    ("XMRP3", "nmos", 0.3, 0.13, 1, "RBP", "P1D", "CMC"),
-    ("XMRN3", "nmos", 0.3, 0.13, 1, "RBN", "P1D", "CMC"),
-    ("XMRP4", "nmos", 0.3, 0.13, 1, "RTP", "P2X", "VCM"),
-    ("XMRN4", "nmos", 0.3, 0.13, 1, "RTN", "P2X", "VCM"),
-    ("XMRP5", "nmos", 0.3, 0.13, 1, "RBP", "P2D", "CMREF"),
-    ("XMRN5", "nmos", 0.3, 0.13, 1, "RBN", "P2D", "CMREF"),
-    ("XMC3", "nmos", 10, 0.5, 2, "RFOLD", "VCM", "RTAIL"),
+    ("XMRP1", "nmos", 4, 0.13, 2, "RTP", "P1D", "OUTP"),
+    ("XMRN1", "nmos", 4, 0.13, 2, "RTN", "P1D", "OUTN"),
+    ("XMRP3", "nmos", 1.5, 0.13, 1, "RBP", "P1D", "CMC"),
+    ("XMRN3", "nmos", 1.5, 0.13, 1, "RBN", "P1D", "CMC"),
+    ("XMRP4", "nmos", 2, 0.13, 1, "RTP", "P2X", "VCM"),
+    ("XMRN4", "nmos", 2, 0.13, 1, "RTN", "P2X", "VCM"),
+    ("XMRP5", "nmos", 1.5, 0.13, 1, "RBP", "P2D", "CMREF"),
+    ("XMRN5", "nmos", 1.5, 0.13, 1, "RBN", "P2D", "CMREF"),
+    ("XMC3", "nmos", 5, 0.5, 1, "RFOLD", "VCM", "RTAIL"),
     ("XMC4", "nmos", 5, 1, 1, "RTAIL", "VBN", "VSS"),
-    ("XMC6", "nmos", 10, 1.5, 2, "CMREF", "VBNC", "RSINK"),
+    ("XMC6", "nmos", 5, 1.5, 1, "CMREF", "VBNC", "RSINK"),
     ("XMC5", "nmos", 2.5, 2, 1, "RSINK", "CMREF", "VSS"),
 ]
 # the switches on the summing nodes and Cs1 top plates, next to the array
@@ -404,28 +404,28 @@ PMOS_SWITCHES = [
     ("XMDP4", "pmos", 20, 0.13, 4, "XPP", "DB", "VREFP"),
     ("XMDN3", "pmos", 20, 0.13, 4, "BOTN", "P2DB", "XPN"),
     ("XMDN4", "pmos", 20, 0.13, 4, "XPN", "D", "VREFP"),
-    ("XMRP2", "pmos", 1, 0.13, 1, "RTP", "P1DB", "OUTP"),
-    ("XMRN2", "pmos", 1, 0.13, 1, "RTN", "P1DB", "OUTN"),
+    ("XMRP2", "pmos", 4, 0.13, 2, "RTP", "P1DB", "OUTP"),
+    ("XMRN2", "pmos", 4, 0.13, 2, "RTN", "P1DB", "OUTN"),
     ("XMC1", "pmos", 10, 1, 2, "RFOLD", "VBP", "VDD"),
-    ("XMC2", "pmos", 10, 0.3, 2, "CMREF", "VBPC", "RFOLD"),
+    ("XMC2", "pmos", 5, 0.3, 1, "CMREF", "VBPC", "RFOLD"),
 ]
 # Input pair as eight units a side in common centroid (ABBA four times), with a dummy at each end
 PAIR_A = ("XM1", "nmos", 10, 0.5, 2, "FOLDN", "SUMP", "TAIL")
 PAIR_B = ("XM2", "nmos", 10, 0.5, 2, "FOLDP", "SUMN", "TAIL")
 PAIR_DUMMY = ("XMDUM", "nmos", 10, 0.5, 2, "VSS", "VSS", "VSS")
 OTA_LOWER = [PAIR_DUMMY] + [PAIR_A, PAIR_B, PAIR_B, PAIR_A] * 4 + [PAIR_DUMMY] + [
-    ("XM3", "nmos", 80, 1, 16, "TAIL", "VBN", "VSS"),
+    ("XM3", "nmos", 160, 1, 32, "TAIL", "VBN", "VSS"),
 ]
 OTA_UPPER = [
-    ("XM4", "pmos", 80, 1, 16, "FOLDP", "VBP", "VDD"),
+    ("XM4", "pmos", 160, 1, 32, "FOLDP", "VBP", "VDD"),
     ("XM6", "pmos", 80, 0.3, 16, "OUTP", "VBPC", "FOLDP"),
     ("XM7", "pmos", 80, 0.3, 16, "OUTN", "VBPC", "FOLDN"),
-    ("XM5", "pmos", 80, 1, 16, "FOLDN", "VBP", "VDD"),
+    ("XM5", "pmos", 160, 1, 32, "FOLDN", "VBP", "VDD"),
 ]
 SINKS = [
     ("XM8", "nmos", 80, 1.5, 16, "OUTP", "VBNC", "SINKP"),
-    ("XM10", "nmos", 20, 2, 8, "SINKP", "CMC", "VSS"),
-    ("XM11", "nmos", 20, 2, 8, "SINKN", "CMC", "VSS"),
+    ("XM10", "nmos", 40, 2, 16, "SINKP", "CMC", "VSS"),
+    ("XM11", "nmos", 40, 2, 16, "SINKN", "CMC", "VSS"),
     ("XM9", "nmos", 80, 1.5, 16, "OUTN", "VBNC", "SINKN"),
 ]
 PORTS = ["VINP", "VINN", "GATEP", "GATEN", "VREFP", "VREFN", "OUTP", "OUTN", "P1X", "P2X",
