@@ -18,9 +18,9 @@ XM6 OUTP VBPC FOLDP VDD sg13_lv_pmos w=80u l=0.3u ng=16 ad=23.2p as=23.2p pd=160
 XM7 OUTN VBPC FOLDN VDD sg13_lv_pmos w=80u l=0.3u ng=16 ad=23.2p as=23.2p pd=160.6u ps=160.6u ; as XM6
 
 * NMOS cascodes and sinks
-* The kit's NMOS reaches a gm/gds of only 20 to 30 at any length, so the NMOS
-* side sets the gain. Long, wide cascodes and long sinks take it to about 54 dB at
-* tt and 48 dB at ss_hot with the 160 uA tail.
+* The kit's NMOS reaches a gm/gds of only 20 to 30 at any length, hence the long,
+* wide cascodes and long sinks. With the 160 uA tail the gain is about 54 dB at tt
+* and 48 dB at ss_hot.
 XM8 OUTP VBNC SINKP VSS sg13_lv_nmos w=80u l=1.5u ng=16 ad=23.2p as=23.2p pd=160.6u ps=160.6u ; gm/gds near 30, wide for the bottom of the swing
 XM9 OUTN VBNC SINKN VSS sg13_lv_nmos w=80u l=1.5u ng=16 ad=23.2p as=23.2p pd=160.6u ps=160.6u ; as XM8
 * CMC drives the whole sink. A partial share needs a larger CMC shift to

@@ -254,8 +254,8 @@ Integrator 1's output common mode crept for a microsecond at ss_cold
    phase and loses its drive once that phase sags.
 
 OTA 1 lost 4 dB of gain with twice the current (open)
-   The 160 uA tail halves the output resistance of the 1 um PMOS sources and the short
-   PMOS cascodes, so the ota1 bench reads 54.2 dB at tt, 50.3 dB at ss_cold and 48.0 dB
+   Every device of the output branches now carries twice the current at the same length,
+   which lowers the output resistance on both sides, and the ota1 bench reads 54.2 dB at tt, 50.3 dB at ss_cold and 48.0 dB
    at ss_hot (58.2 dB at tt before). Longer sources need a new bias reference length and
    longer cascodes cost phase margin, which is 62.7 deg at ss_cold. Whether the loop keeps
    its margins with this gain is a question for the model.
