@@ -40,8 +40,8 @@ XMC3 P2DX P1X VCM VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.
 * power-down clamps to VCM, which the bias pulls to VSS
 * Their gate G is VDD less a threshold in power-down and VCM otherwise. A gate on VDD would
 * see more than VDD whenever a plate edge kicks a boosted node below VSS, which happens in the
-* first cycles after power-down while VCM is still near VSS. With G on VCM the clamps only
-* ever hold the boost itself.
+* first cycles after power-down while VCM is still near VSS. With G on VCM in operation a
+* clamp stays off while its node is at or above VCM.
 XMGN VDD PD G VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ static
 XMGP G PD VCM VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ static
 XMD1 P1X G VCM VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ DC path only
@@ -49,14 +49,15 @@ XMD2 P2X G VCM VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1
 XMD3 P2DX G VCM VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ DC path only
 
 * RSTX restore and power-down clamp
-* RSTX goes back to VCM in every phase 1 of reset, and to VCM through the same pair in
-* power-down, since RST is high there too. XMC4 passes VCM with its gate only at VDD.
-XMC4 RSTX RST RZ VSS sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u $ restores RSTX to VCM within the first cycles at ss_cold
+* RSTX returns to VCM in each phase 1 of reset through XMC4 and XMC5, and in power-down
+* through XMC4 and XMP4, because RST is high there too.
+XMC4 RSTX RST RZ VSS sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u $ passes VCM with its gate only at VDD, keeps RSTX within 0.1 V of the rising VCM at ss_cold
 XMC5 RZ P1X VCM VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ boosted, half of XMC4
 XMP4 RZ PD VCM VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ DC path only
 
 * RSTX to VSS once reset ends
 * The pull-down returns to RST itself, which is at VDD during reset and in power-down. Its
-* gate sits on VCM rather than VDD because the P1X edges kick RSTX below VSS.
-XMD4 RSTX VCM RST VSS sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u $ barely above threshold at ss_cold, RSTX under 0.1 V within two cycles
+* gate sits on VCM rather than VDD because edges coupled in through the wiring kick RSTX
+* below VSS.
+XMD4 RSTX VCM RST VSS sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u $ barely above threshold at ss_cold, RSTX under 0.1 V within a cycle
 .ends
