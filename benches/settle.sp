@@ -44,12 +44,13 @@ VRST rst 0 PWL(0 {vdd} {treset} {vdd} {treset+200p} 0)
 
 * D comes from a quantizer of its own, so that the DAC sees a real latch driving the
 * macro's D load. Its V1 input alternates +-3 mV (about 1 mV at the latch) each phase 1, so
-* most decisions come with little overdrive, and a 50 mV step in the step cycle makes sure
-* that D is low there (DAC at -0.5 V).
+* most decisions come with little overdrive. A 50 mV step forces D high in the cycle before
+* the step and low in the step cycle (DAC at -0.5 V), so the step always runs from the same
+* state. With the alternation alone the quantizer's memory could lock D to the other phase.
 VQD1 qd1s 0 PULSE({vcm-1.5m} {vcm+1.5m} {tclk/4} 200p 200p {tclk-200p} {2*tclk} 20)
 VQD2 qd2s 0 PULSE({vcm+1.5m} {vcm-1.5m} {tclk/4} 200p 200p {tclk-200p} {2*tclk} 20)
-VQD3 qd1p qd1s PWL(0 0 {tstep-tclk/4} 0 {tstep-tclk/4+200p} -25m)
-VQD4 qd1n qd2s PWL(0 0 {tstep-tclk/4} 0 {tstep-tclk/4+200p} 25m)
+VQD3 qd1p qd1s PWL(0 0 {tstep-1.25*tclk} 0 {tstep-1.25*tclk+200p} 25m {tstep-tclk/4} 25m {tstep-tclk/4+200p} -25m)
+VQD4 qd1n qd2s PWL(0 0 {tstep-1.25*tclk} 0 {tstep-1.25*tclk+200p} -25m {tstep-tclk/4} -25m {tstep-tclk/4+200p} 25m)
 VQDCM qdcm 0 {vcm}
 XCLKD clk pd qp1 qp1b qp1d qp1db qp2 qp2b qp2d qp2db qstrobe qp1dl vdd vss clockgen
 * Its Cq3 switches see a constant input, so their gates sit on VDD rather than a bootstrap.

@@ -22,7 +22,7 @@ XMK4N1 K4 P2B VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.
 XMK4N2 K4 RSTB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ holds the plate once reset ends
 
 * boost capacitors, top plate on the boosted node
-* By arithmetic the first three are about 1.6 times their loads, which puts the high level
+* By arithmetic XC1 and XC3 are about 1.6 times their loads, which puts the high level
 * near VCM + 0.6 VDD. A full VDD above VCM would put more than VDD across a switch whose far
 * side is still at VIN or at an integrator output when its gate rises. The P1X and P2X loads
 * include integrator 1's wiring as drawn (about 85 fF on P2X and 43 fF on P1X). The reset
