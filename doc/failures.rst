@@ -151,14 +151,39 @@ The drawn integrator 1 pulled the boosted levels down
    the output common mode settled 0.19 V above VCM, which left the settling at 64 ns.
    The P1X and P2X capacitors were enlarged to 0.19 and 0.27 pF for the drawn load.
 
-Boosted power-down clamp of RSTX sees 1.45 V at ff_hot (open)
-   The cascode of the RSTX power-down clamp reads the worst stress pair of the bootstrap
-   bench (-0.13 V of margin at ff_hot) since integrator 1 is simulated as drawn. Its
-   cause was not found in this pass.
+RSTX was too low at the slow corners
+   Its 0.11 pF plate gave only about VCM + 0.53 VDD, and the phase-1 restore through a
+   0.5 um device gated at VDD lagged VCM, so integrator 1 held its reset only to 111 mV
+   at ss_cold. RSTX now has a 0.38 pF plate (VCM + 0.78 VDD), a 4 um restore and a 4 um
+   pull-down gated by VCM that returns to RST itself. The modulator at ss_cold read
+   17.4 mV 4.5 cycles after power-down release and under 1 mV from 5.5 cycles on.
+
+The worst stress pair was the wiring, not the clamp (open)
+   RSTX dipped 0.13 V below VSS at power-down release through its 17 fF to PD in
+   integrator 1's drawn tracks, and the bench printed only the worst pair, which hid other
+   overstresses of 0.03 to 0.045 V on clamp cascodes gated at VDD. The booster's clamps
+   now take their gates from VCM or from a node that sits at VCM in operation (margin
+   -0.065 to -0.068 V). The track order that puts RSTX between PD and P1X is not changed
+   yet, and P1D and P1DB overshoot their rails by 25 to 34 mV at every phase-1 edge. A
+   2 um PD-gated hold on the RSTX plate was tried and removed, because its gate coupled
+   the PD edge into the plate.
 
 The booster's low level starts at 0.29 V at ss_cold (open)
    Its 1 um clamps are slow to bring the boosted nodes up to VCM after power-down, so
    the first cycles run with a low P2X.
+
+The stf fit read 2.66 dB at DC at ss_cold
+   The fit started while P2X was 12 % short of its level (the booster's clamps are slow
+   after power-down) and both outputs' common mode sat 0.3 V above VCM. The bench now
+   checks P2X and starts from cycle 8 when it is short. On the present design the fit
+   still reads 1.60 dB at ss_cold (open, residual 2.2 %FS).
+
+The stf fit put integrator 1's pole above 1 at ss_hot
+   Part of integrator 1's DAC charge follows the previous decision, and a fit without
+   that term moved it into the pole and into b1/a1 (0.20 dB at DC, pole 1.004 to 1.009).
+   The fit now has a term of its own for it (m1) and a better-conditioned pattern. A
+   40-cycle check fit read -0.003 dB at ss_hot on the 80 uA amplifier. Holding CLK during
+   bias start-up was tried and dropped, because the outputs' common mode rose to 0.97 V.
 
 Quantizer
 ---------
