@@ -194,8 +194,10 @@ are those of the results table in the README, unless the entry names another run
      - The ``ota`` benches print ``dc_gain_db`` and the gain at the ends of the swing
        (``gain_lo_db``, ``gain_hi_db`` at -+0.42 V differential, ``gain_half_lo_db``,
        ``gain_half_hi_db`` at -+0.21 V). Longer NMOS cascodes and sinks and a wider pair
-       give 58.2 dB at tt. The plan's 60 dB is not reached, and the margin on SNDR and
-       IM3 with that gain curve waits for the model.
+       gave 58.2 dB at tt. Integrator 1 as drawn then needed twice the tail current to
+       settle at ss_cold, which leaves 54.2 dB at tt and 48.0 dB at ss_hot. The plan's
+       60 dB is not reached, and the margin on SNDR and IM3 with that gain curve waits
+       for the model.
      - ``ota1`` and ``ota2`` at every corner; the model (pending)
    * - L7
      - The planted power-down fault cannot be caught, because the StrongARM is held in
@@ -217,6 +219,9 @@ are those of the results table in the README, unless the entry names another run
      - Integrator 1's reset switch was a 2 um NMOS on the logic-level RST, so v1 swung
        between -0.30 and +0.17 V during reset at ss_cold.
      - medium
-     - The reset switches sit on RSTX, the booster's phase 2 while RST is high.
+     - The reset switches sit on RSTX, the booster's phase 2 while RST is high, boosted
+       to VCM + 0.78 VDD from a 0.38 pF plate and restored to VCM in every phase 1. The
+       modulator at ss_cold held v1 to 17.4 mV 4.5 cycles after power-down release and
+       under 1 mV from 5.5 cycles on (80 uA amplifier, before the last whole run).
      - ``modulator`` prints ``reset_v1_max_mv`` and ``reset_v2_max_mv``, the largest
        differential output 0.5 ns before each clock edge during reset
