@@ -25,7 +25,7 @@ XMK4N2 K4 RSTB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u 
 * By arithmetic XC1 and XC3 are about 1.6 times their loads, which puts the high level
 * near VCM + 0.6 VDD. A full VDD above VCM would put more than VDD across a switch whose far
 * side is still at VIN or at an integrator output when its gate rises. The P1X and P2X loads
-* include integrator 1's wiring as drawn (about 85 fF on P2X and 43 fF on P1X). The reset
+* include integrator 1's wiring as drawn (the extraction gives about 97 fF on P2X and 43 fF on P1X). The reset
 * switches only ever see VCM, so RSTX goes higher.
 XC1 P1X K1 cap_cmim w=11u l=11u $ 0.19 pF
 XC2 P2X K2 cap_cmim w=18.7u l=18.7u $ 0.55 pF, for the top-plate switch in integrator 1's settling loop at ss_cold

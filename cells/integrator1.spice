@@ -95,9 +95,9 @@ XCR1A RTP RBP cap_cmim w=5.72u l=5.72u
 XCR1B RTP RBP cap_cmim w=5.72u l=5.72u
 XCR2A RTN RBN cap_cmim w=5.72u l=5.72u
 XCR2B RTN RBN cap_cmim w=5.72u l=5.72u
-XMRP1 RTP P1D OUTP VSS sg13_lv_nmos w=4u l=0.13u ng=2 ad=1.16p as=1.16p pd=8.58u ps=8.58u ; at 1 um the gate left Cr some 20 mV short of the output at ss_cold, which set the output common mode 90 mV above VCM
+XMRP1 RTP P1D OUTP VSS sg13_lv_nmos w=4u l=0.13u ng=2 ad=1.16p as=1.16p pd=8.58u ps=8.58u ; both halves of a mid-rail gate are weak at ss_cold, so the gate is wide enough for Cr to reach the output within phase 1
 XMRP2 RTP P1DB OUTP VDD sg13_lv_pmos w=4u l=0.13u ng=2 ad=1.16p as=1.16p pd=8.58u ps=8.58u ; PMOS half of the CMFB gate, swing of +-0.21 V on OUTP
-XMRP3 RBP P1D CMC VSS sg13_lv_nmos w=1.5u l=0.13u ad=0.435p as=0.435p pd=3.58u ps=3.58u ; passes CMC near 0.4 V on a 1.08 V gate at ss_cold, where 0.3 um left Cr unsettled and the common mode crept for a microsecond
+XMRP3 RBP P1D CMC VSS sg13_lv_nmos w=1.5u l=0.13u ad=0.435p as=0.435p pd=3.58u ps=3.58u ; passes CMC near 0.4 V on a 1.08 V gate at ss_cold; at 0.3 um the common mode crept for a microsecond, at 1.5 um it settled in 14 cycles (trial on the extracted netlist)
 XMRP4 RTP P2X VCM VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u ; P2X is only some 0.65 V above VCM, and at 0.3 um Cr stopped 70 mV short of VCM at ss_cold
 XMRP5 RBP P2D CMREF VSS sg13_lv_nmos w=1.5u l=0.13u ad=0.435p as=0.435p pd=3.58u ps=3.58u ; as XMRP3
 XMRN1 RTN P1D OUTN VSS sg13_lv_nmos w=4u l=0.13u ng=2 ad=1.16p as=1.16p pd=8.58u ps=8.58u ; as XMRP1

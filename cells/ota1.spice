@@ -3,7 +3,7 @@
 .subckt ota1 INP INN OUTP OUTN CMC VBN VBNC VBP VBPC VDD VSS
 
 * input pair, 80 uA a side
-XM1 FOLDN INP TAIL VSS sg13_lv_nmos w=80u l=0.5u ng=16 ad=23.2p as=23.2p pd=160.6u ps=160.6u ; moderate inversion, gm/Id about 18, 16 fingers for a common-centroid pair
+XM1 FOLDN INP TAIL VSS sg13_lv_nmos w=80u l=0.5u ng=16 ad=23.2p as=23.2p pd=160.6u ps=160.6u ; long enough for matching, 16 fingers for a common-centroid pair
 XM2 FOLDP INN TAIL VSS sg13_lv_nmos w=80u l=0.5u ng=16 ad=23.2p as=23.2p pd=160.6u ps=160.6u ; as XM1
 XM3 TAIL VBN VSS VSS sg13_lv_nmos w=160u l=1u ng=32 ad=46.4p as=46.4p pd=320.58u ps=320.58u ; 16 x the bias diode, 160 uA: at 80 uA the drawn integrator slewed for 8 ns of its 17 ns settling at ss_cold
 

@@ -195,7 +195,8 @@ are those of the results table in the README, unless the entry names another run
        (``gain_lo_db``, ``gain_hi_db`` at -+0.42 V differential, ``gain_half_lo_db``,
        ``gain_half_hi_db`` at -+0.21 V). Longer NMOS cascodes and sinks and a wider pair
        gave 58.2 dB at tt. Integrator 1 as drawn then needed twice the tail current to
-       settle at ss_cold, which leaves 54.2 dB at tt and 48.0 dB at ss_hot. The plan's
+       settle at ss_cold, which leaves 54.2 dB at tt and 48.0 dB at ss_hot (clean-clone CI
+       run of 7afdb96). The plan's
        60 dB is not reached, and the margin on SNDR and IM3 with that gain curve waits
        for the model.
      - ``ota1`` and ``ota2`` at every corner; the model (pending)
@@ -221,7 +222,7 @@ are those of the results table in the README, unless the entry names another run
      - medium
      - The reset switches sit on RSTX, the booster's phase 2 while RST is high, boosted
        to VCM + 0.78 VDD from a 0.38 pF plate and restored to VCM in every phase 1. The
-       modulator at ss_cold held v1 to 17.4 mV 4.5 cycles after power-down release and
-       under 1 mV from 5.5 cycles on (80 uA amplifier, before the last whole run).
+       largest differential output of integrator 1 during reset reads 1.2, 11.0, 24.5 and
+       0.48 mV at tt, ss_cold, ss_hot and ff_hot in the clean-clone CI run of 7afdb96.
      - ``modulator`` prints ``reset_v1_max_mv`` and ``reset_v2_max_mv``, the largest
        differential output 0.5 ns before each clock edge during reset

@@ -163,7 +163,8 @@ The worst stress pair was the wiring, not the clamp (open)
    integrator 1's drawn tracks, and the bench printed only the worst pair, which hid other
    overstresses of 0.03 to 0.045 V on clamp cascodes gated at VDD. The booster's clamps
    now take their gates from VCM or from a node that sits at VCM in operation (margin
-   -0.065 to -0.068 V). The track order that puts RSTX between PD and P1X is not changed
+   -0.065 to -0.068 V in the booster's own runs, -0.088 to -0.094 V in the clean-clone CI
+   run of 7afdb96 once the P2X plate had grown to 0.55 pF). The track order that puts RSTX between PD and P1X is not changed
    yet, and P1D and P1DB overshoot their rails by 25 to 34 mV at every phase-1 edge. A
    2 um PD-gated hold on the RSTX plate was tried and removed, because its gate coupled
    the PD edge into the plate.
@@ -263,13 +264,15 @@ Integrator 1 as drawn settled in 17.5 ns at ss_cold
    from the DAC packet with a 5 ns time constant and leaves a tail of about 0.1 % that
    only fast main settling keeps clear of the 14 ns limit (with 0.5 Ohm in the bench the
    same circuit read 10.7 ns). The amplifier now runs a 160 uA tail and the P2X boost
-   capacitor is 0.55 pF. The settle bench reads 13.1 ns at ss_cold.
+   capacitor is 0.55 pF. The settle bench reads 13.5 ns at ss_cold in the clean-clone CI
+   run of 7afdb96.
 
 Integrator 1's output common mode crept for a microsecond at ss_cold
    Every switch of the switched-capacitor common-mode feedback was sized at tt. At 1.08 V
-   and -40 C the 0.3 um switches on P2X left Cr 70 mV short of VCM, the 1 um
-   transmission gates left it 20 mV short of the outputs, and the 0.3 um switches to CMC
-   and CMREF passed their 0.4 V levels only slowly. The common mode then crept by about
+   and -40 C the 0.3 um switches on P2X left Cr about 65 mV short of VCM, and the 0.3 um
+   switches to CMC and CMREF passed their 0.4 V levels only slowly. The 1 um transmission
+   gates to the outputs were widened with them, since both halves are weak at mid-rail
+   there, without a run of their own. The common mode then crept by about
    2 mV a cycle, and with the first trial of a larger amplifier current it stuck at 0.74 V
    with the PMOS side out of saturation. The switches are now 2 um to VCM, 4 um gates to
    the outputs and 1.5 um to CMC and CMREF, in both integrators, and the settle bench
@@ -280,9 +283,10 @@ Integrator 1's output common mode crept for a microsecond at ss_cold
 
 OTA 1 lost 4 dB of gain with twice the current (open)
    Every device of the output branches now carries twice the current at the same length,
-   which lowers the output resistance on both sides, and the ota1 bench reads 54.2 dB at tt, 50.3 dB at ss_cold and 48.0 dB
-   at ss_hot (58.2 dB at tt before). Longer sources need a new bias reference length and
-   longer cascodes cost phase margin, which is 62.7 deg at ss_cold. Whether the loop keeps
+   which lowers the output resistance on both sides. In the clean-clone CI run of 7afdb96
+   the ota1 bench reads 54.2 dB at tt, 50.3 dB at ss_cold and 48.0 dB at ss_hot (58.2 dB
+   at tt before). Longer sources need a new bias reference length and longer cascodes
+   cost phase margin, which is 62.7 deg at ss_cold in the same run. Whether the loop keeps
    its margins with this gain is a question for the model.
 
 The replica no longer matched the amplifier's finger densities
