@@ -109,14 +109,16 @@ XMRN5 RBN P2D CMREF VSS sg13_lv_nmos w=1.5u l=0.13u ad=0.435p as=0.435p pd=3.58u
 * CMFB reference from a half-amplifier replica
 * The feedback holds VCM - CMREF across Cc, so the output common mode lands on
 * VCM only when CMREF is the sink gate voltage that balances the fold. The
-* replica is one unit of the amplifier half at its own finger densities, with
+* replica is one unit of the amplifier half at its own current densities, with
 * its cascoded sink closed as a diode, so CMREF tracks the mirror errors of
-* every corner.
-XMC1 RFOLD VBP VDD VDD sg13_lv_pmos w=10u l=1u ng=2 ad=2.9p as=2.9p pd=20.58u ps=20.58u ; 10 uA source
-XMC2 CMREF VBPC RFOLD VDD sg13_lv_pmos w=5u l=0.3u ad=1.45p as=1.45p pd=10.58u ps=10.58u ; cascode, 5 uA, one finger of the amplifier's
+* every corner. The kit's current per micron depends on the finger width, so the
+* source and the sink, whose gates set the currents, also have the amplifier's
+* finger widths.
+XMC1 RFOLD VBP VDD VDD sg13_lv_pmos w=10u l=1u ad=2.9p as=2.9p pd=20.58u ps=20.58u ; 10 uA source, one finger of XM4
+XMC2 CMREF VBPC RFOLD VDD sg13_lv_pmos w=5u l=0.3u ad=1.45p as=1.45p pd=10.58u ps=10.58u ; cascode, 5 uA, half a finger of the amplifier's
 XMC3 RFOLD VCM RTAIL VSS sg13_lv_nmos w=5u l=0.5u ad=1.45p as=1.45p pd=10.58u ps=10.58u ; input at VCM, 5 uA, one finger of the pair
 XMC4 RTAIL VBN VSS VSS sg13_lv_nmos w=5u l=1u ad=1.45p as=1.45p pd=10.58u ps=10.58u ; its share of the tail
-XMC6 CMREF VBNC RSINK VSS sg13_lv_nmos w=5u l=1.5u ad=1.45p as=1.45p pd=10.58u ps=10.58u ; NMOS cascode, one finger of the amplifier's, holds the sink at its drain level
+XMC6 CMREF VBNC RSINK VSS sg13_lv_nmos w=5u l=1.5u ad=1.45p as=1.45p pd=10.58u ps=10.58u ; NMOS cascode, half a finger of the amplifier's, holds the sink near its drain level (15 mV lower)
 XMC5 RSINK CMREF VSS VSS sg13_lv_nmos w=2.5u l=2u ad=0.725p as=0.725p pd=5.58u ps=5.58u ; sink, one finger of the amplifier sink, its gate on the cascode drain
 
 * amplifier

@@ -8,8 +8,10 @@ Bias and amplifiers
 -------------------
 
 A single-finger PMOS of 55 um gave almost no current
-   The kit's PSP model misbehaves on very wide single fingers. Every wide device is
-   split into fingers of 5 um or less with ``ng``.
+   The kit's PSP model misbehaves on wide PMOS fingers. At L = 1 um and a fixed gate
+   voltage the current a micron is within 3% of the 5 um figure up to 10 um fingers,
+   a quarter lower at 20 um and almost gone at 30 um (DC sweeps at tt). Every wide PMOS
+   is split into fingers of 10 um or less with ``ng``.
 
 The bias leaked 0.77 uA in power-down at ff_hot
    Long NMOS (L = 1 um) leak more than short ones at ff_hot because their threshold
@@ -164,10 +166,15 @@ The worst stress pair was the wiring, not the clamp (open)
    overstresses of 0.03 to 0.045 V on clamp cascodes gated at VDD. The booster's clamps
    now take their gates from VCM or from a node that sits at VCM in operation (margin
    -0.065 to -0.068 V in the booster's own runs, -0.088 to -0.094 V in the clean-clone CI
-   run of 7afdb96 once the P2X plate had grown to 0.55 pF). The track order that puts RSTX between PD and P1X is not changed
-   yet, and P1D and P1DB overshoot their rails by 25 to 34 mV at every phase-1 edge. A
-   2 um PD-gated hold on the RSTX plate was tried and removed, because its gate coupled
-   the PD edge into the plate.
+   run of 7afdb96 once the P2X plate had grown to 0.55 pF). A 2 um PD-gated hold on the
+   RSTX plate was tried and removed, because its gate coupled the PD edge into the plate.
+   RSTX now has a track group of its own in integrator 1, with VSS on both sides, and the
+   extraction gives it under 0.01 fF to PD and P1X (23 and 25 fF before). In the
+   bootstrap bench its dip at power-down release went from -89 to -6 mV at tt and from
+   -96 to -5 mV at ss_hot, and the XMC4 pairs now keep 2 mV of margin. The worst pair is
+   now the bootstrap's XMB, on whose gate P1DB overshoots VDD at the phase-1 edges, with
+   -0.033 V at tt and -0.028 V at ss_hot (signoff sim runs of the bootstrap bench). P1D
+   and P1DB overshoot their rails by 25 to 34 mV at every phase-1 edge.
 
 The booster's low level starts at 0.29 V at ss_cold (open)
    Its 1 um clamps are slow to bring the boosted nodes up to VCM after power-down, so
@@ -292,7 +299,20 @@ OTA 1 lost 4 dB of gain with twice the current (open)
 The replica no longer matched the amplifier's finger densities
    Doubling the amplifier current left the replica's cascodes and input at half the
    amplifier's current density, so CMREF no longer tracked the sinks' drain voltage. The
-   replica is again one finger of each amplifier device.
+   replica is again at the current density of each amplifier device.
+
+The extracted integrator 1 was half of each macro run's transistors
+   Every 5 um finger of the drawn amplifier came out of the extraction as a MOS of its
+   own, 290 in all against 48 in the schematic, and ngspice's time grows with that count.
+   The amplifier's PMOS sources and both cascode pairs now have 10 um fingers, and the
+   replica's source is one 10 um finger, which leaves 225. The tail, the sinks and the
+   input pair keep theirs, because the kit's NMOS carries about 16% more current a micron
+   at 10 um than at 5 um. At 10 um the tail would have drawn a third more than 16 times
+   the bias diode, and the sinks would have put the output common mode about 30 mV below
+   VCM against the replica (DC runs at tt). The settle bench at tt read 11.26 ns on
+   104 CPU-seconds, against 11.41 ns on 119 before (signoff sim runs side by side). The
+   ota1 bench gains 0.7 to 2 dB of DC gain and loses 0.5 to 0.7 deg of phase margin at
+   every corner (62.2 deg at ss_cold, signoff sim runs).
 
 Simulation
 ----------

@@ -239,11 +239,14 @@ def draw_stub(d, x, y_foot, y_track):
 # mirrored about a VSS, so that each net of one half has the same neighbours as its twin.
 # A Cs1 top plate only ever sees VSS and its summing node, because coupling to a net that
 # moves between the phases adds to Cs1, and the summing node is kept off the output, whose
-# coupling adds to Ci1.
+# coupling adds to Ci1. RSTX gets a group of its own, so VSS runs either side of it. Beside
+# PD and P1X it was kicked below VSS when PD fell, which overstressed the booster.
 TRACK_GROUPS = [
     ["VDD", "VBP", "VBPC", "VBN", "VBNC", "VCM"],
     ["CMREF", "RFOLD", "RTAIL", "RSINK", "CMC"],
-    ["PD", "RSTX", "P1X", "P2X", "P1D", "P1DB", "P2D", "P2DB", "XPP", "XPN", "XNP", "XNN",
+    ["PD"],
+    ["RSTX"],
+    ["P1X", "P2X", "P1D", "P1DB", "P2D", "P2DB", "XPP", "XPN", "XNP", "XNN",
      "VREFP", "D", "DB", "VREFN"],
     ["VINP", "GATEP", "BOTP"],
     ["TOPP", "SUMN"],
@@ -406,27 +409,32 @@ PMOS_SWITCHES = [
     ("XMDN4", "pmos", 20, 0.13, 4, "XPN", "D", "VREFP"),
     ("XMRP2", "pmos", 4, 0.13, 2, "RTP", "P1DB", "OUTP"),
     ("XMRN2", "pmos", 4, 0.13, 2, "RTN", "P1DB", "OUTN"),
-    ("XMC1", "pmos", 10, 1, 2, "RFOLD", "VBP", "VDD"),
+    ("XMC1", "pmos", 10, 1, 1, "RFOLD", "VBP", "VDD"),      # one 10 um finger, as XM4
     ("XMC2", "pmos", 5, 0.3, 1, "CMREF", "VBPC", "RFOLD"),
 ]
+# Every extracted finger is one more MOS in each macro run, so the amplifier's PMOS and its
+# cascodes use 10 um fingers. The kit's PMOS model collapses above about 15 um a finger, and
+# its NMOS carries about 16% more current a micron at 10 um than at 5 um, so NMOS that mirror
+# the bias reference or the replica keep the finger width of those.
+
 # Input pair as eight units a side in common centroid (ABBA four times), with a dummy at each end
-PAIR_A = ("XM1", "nmos", 10, 0.5, 2, "FOLDN", "SUMP", "TAIL")
+PAIR_A = ("XM1", "nmos", 10, 0.5, 2, "FOLDN", "SUMP", "TAIL")      # 5 um as the replica input XMC3
 PAIR_B = ("XM2", "nmos", 10, 0.5, 2, "FOLDP", "SUMN", "TAIL")
 PAIR_DUMMY = ("XMDUM", "nmos", 10, 0.5, 2, "VSS", "VSS", "VSS")
 OTA_LOWER = [PAIR_DUMMY] + [PAIR_A, PAIR_B, PAIR_B, PAIR_A] * 4 + [PAIR_DUMMY] + [
-    ("XM3", "nmos", 160, 1, 32, "TAIL", "VBN", "VSS"),
+    ("XM3", "nmos", 160, 1, 32, "TAIL", "VBN", "VSS"),     # 5 um as the bias reference
 ]
 OTA_UPPER = [
-    ("XM4", "pmos", 160, 1, 32, "FOLDP", "VBP", "VDD"),
-    ("XM6", "pmos", 80, 0.3, 16, "OUTP", "VBPC", "FOLDP"),
-    ("XM7", "pmos", 80, 0.3, 16, "OUTN", "VBPC", "FOLDN"),
-    ("XM5", "pmos", 160, 1, 32, "FOLDN", "VBP", "VDD"),
+    ("XM4", "pmos", 160, 1, 16, "FOLDP", "VBP", "VDD"),     # 10 um, 3% less current than the reference, as XMC1
+    ("XM6", "pmos", 80, 0.3, 8, "OUTP", "VBPC", "FOLDP"),   # 10 um, Vsg within 2 mV of 5 um
+    ("XM7", "pmos", 80, 0.3, 8, "OUTN", "VBPC", "FOLDN"),
+    ("XM5", "pmos", 160, 1, 16, "FOLDN", "VBP", "VDD"),
 ]
 SINKS = [
-    ("XM8", "nmos", 80, 1.5, 16, "OUTP", "VBNC", "SINKP"),
-    ("XM10", "nmos", 40, 2, 16, "SINKP", "CMC", "VSS"),
+    ("XM8", "nmos", 80, 1.5, 8, "OUTP", "VBNC", "SINKP"),   # 10 um, lifts the sinks' drains by 15 mV
+    ("XM10", "nmos", 40, 2, 16, "SINKP", "CMC", "VSS"),     # 2.5 um as the replica sink XMC5
     ("XM11", "nmos", 40, 2, 16, "SINKN", "CMC", "VSS"),
-    ("XM9", "nmos", 80, 1.5, 16, "OUTN", "VBNC", "SINKN"),
+    ("XM9", "nmos", 80, 1.5, 8, "OUTN", "VBNC", "SINKN"),
 ]
 PORTS = ["VINP", "VINN", "GATEP", "GATEN", "VREFP", "VREFN", "OUTP", "OUTN", "P1X", "P2X",
          "P1D", "P1DB", "P2D", "P2DB", "D", "DB", "RSTX", "PD", "VBN", "VBNC", "VBP", "VBPC",
