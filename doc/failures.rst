@@ -329,7 +329,16 @@ The tone bench drove -12 dBFS
    against an ideal loop at -6 dBFS. It now drives 0.25 V differential peak.
 
 Co-simulated runs were 1.4 times slower
-   Any XSPICE device makes ngspice cut trtol to 1. The tone bench sets xtrtol=7.
+   Any XSPICE device makes ngspice cut trtol to 1. The tone bench keeps that, because it
+   sets no xtrtol, so it runs with the smaller time steps.
+
+The tone figure moved 4.7 dB with the tolerance
+   On 9bd13ea ``tone`` read 47.86 dB at tt at the default reltol in CI and 52.53 dB at
+   reltol = 1e-4 (``make tone-tolerance``), with the same circuit. The in-band noise of a
+   608-point record is then set partly by the transient's error, and the default-tolerance
+   figure misses the 48 dB row. Running the bench at 1e-4 costs about twice its CPU time,
+   which the bench budget does not allow yet, so the bench is unchanged and both cases
+   are listed.
 
 A 370-MOS run took 7.3 s a cycle
    ngspice caps its internal step at the ``.tran`` step when no maximum step is given.

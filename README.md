@@ -104,12 +104,25 @@ Figures from `.ci/run` on a clean clone of commit 7afdb96 with an empty HOME, 20
 Rows missed in that run stand in `signoff/pending` with their reasons: the typical tone
 (47.9 dB against 48 dB), the STF at DC and in band at the slow corners, the STF offset
 over the draws, the bootstrap stress goal and the parts of the specification not built
-yet. The run did not include the tone bench at a tighter tolerance or the crossings of
-the ranges, which are listed too. The plan's block budgets that no row holds are missed
-as follows: OTA 1's DC gain is 54.2 dB at tt and 48.0 dB at ss_hot against 60 dB (`ota1`
-bench, `dc_gain_db`, same run), and the comparator offset has not been measured again
-since the six-draw estimate of about 10 mV sigma against 5 mV. doc/failures.rst keeps
-these with the other design failures.
+yet. The plan's block budgets that no row holds are missed as follows: OTA 1's DC gain is
+54.2 dB at tt and 48.0 dB at ss_hot against 60 dB (`ota1` bench, `dc_gain_db`, same run),
+and the comparator offset has not been measured again since the six-draw estimate of
+about 10 mV sigma against 5 mV. doc/failures.rst keeps these with the other design
+failures.
+
+Later commits changed the figures of this table in places. Commit f9d0445 draws the
+amplifier's PMOS devices and cascodes with 10 um fingers (225 extracted MOS in integrator
+1 instead of 290) and gives RSTX a shielded track; `signoff sim` of `settle` on it reads
+11.26, 13.20, 13.09 and 10.37 ns at tt, ss_cold, ss_hot and ff_hot, and the bootstrap's
+stress margin rises to -0.033 V at tt and -0.028 V at ss_hot. The pending list and the
+closing figures of each issue follow the latest clean-clone run.
+
+The `tone` figure depends on the simulator's tolerance. `make tone-tolerance` on 9bd13ea
+read 52.53 dB at reltol = 1e-4 against 47.86 dB at the default tolerance, which CI uses,
+so most of the typical tone's miss is numerical error of the transient and not the
+circuit. The tighter tolerance costs about twice the CPU time of a bench that is already
+over its budget, and both cases stay listed. The crossings of the ranges (`make
+crossings`, doc/corners.rst) hold every row but the bootstrap's stress margin.
 
 ![Layout of integrator 1](doc/integrator1_layout.png)
 
