@@ -186,17 +186,28 @@ XMPDAN AN PDB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u p
 
 * output inverters, high threshold to catch AP and AN early
 XMSN S AP VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u ; weak NMOS sets a high switching point
-XMSP S AP VDD VDD sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u ; strong PMOS sets a high switching point, drives the 2.5 um pull-down
+XMSP S AP VDD VDD sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u ; strong PMOS sets a high switching point, drives the 2.5 um pull-down and SB
 XMRN R AN VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u ; as XMSN
 XMRP R AN VDD VDD sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u ; as XMSP
 
+* pull-up gates, one inverter after S and R
+* AP and AN drive only the S and R inverters, whose outputs are low in every reset. With AP and AN
+* on the pull-up gates their load followed the level that D held, and the latch leaned toward the
+* opposite of its last decision: in the tone bench at tt (diagnostic copy on 9bd13ea) it decided
+* against the summing node in 20 of 743 cycles, at up to 3.7 mV, and a tt run of the quantizer
+* alone with 60 fF on D and DB put its threshold 1.3 to 1.8 mV toward the opposite side, against
+* under 0.3 mV with these inverters.
+XMSBN SB S VSS VSS sg13_lv_nmos w=1.5u l=0.13u ad=0.435p as=0.435p pd=3.58u ps=3.58u ; pulls the 4 um pull-up gate down in one fast stage
+XMSBP SB S VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u ; turns the pull-up off in reset, not timed
+XMRBN RB R VSS VSS sg13_lv_nmos w=1.5u l=0.13u ad=0.435p as=0.435p pd=3.58u ps=3.58u ; as XMSBN
+XMRBP RB R VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u ; as XMSBP
+
 * output latch
-* D and DB are both driven one stage after the decision (PMOS from AP and AN, NMOS from S and R),
-* and a weak keeper holds them while the StrongARM resets. An SR latch of NOR gates took two more stages.
-* AP and AN carry the same loads whatever D holds, to avoid hysteresis toward the previous decision.
-XMDP D AP VDD VDD sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u ; four DAC gates, the sequencer and their wiring, D settled 0.35 ns before P2D at ss_cold in settle
+* D and DB are pulled down from R and S and pulled up from SB and RB, and a weak keeper holds
+* them while the StrongARM resets. An SR latch of NOR gates took two more stages.
+XMDP D SB VDD VDD sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u ; four DAC gates, the sequencer and their wiring, D settled 0.58 ns before P2D at ss_cold in settle
 XMDN D R VSS VSS sg13_lv_nmos w=2.5u l=0.13u ad=0.725p as=0.725p pd=6.58u ps=6.58u ; pulls D low one stage after the decision, into the same load
-XMDBP DB AN VDD VDD sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u ; as XMDP
+XMDBP DB RB VDD VDD sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u ; as XMDP
 XMDBN DB S VSS VSS sg13_lv_nmos w=2.5u l=0.13u ad=0.725p as=0.725p pd=6.58u ps=6.58u ; as XMDN
 XMKN1 D DB VSS VSS sg13_lv_nmos w=0.3u l=0.5u ad=0.087p as=0.087p pd=1.18u ps=1.18u ; keeper, weak against the drivers
 XMKP1 D DB VDD VDD sg13_lv_pmos w=0.3u l=0.5u ad=0.087p as=0.087p pd=1.18u ps=1.18u ; keeper, long and narrow so the drivers win
