@@ -222,6 +222,15 @@ Decisions took 1.45 ns at ss_cold
 Comparator offset is about 10 mV sigma against 5 mV (open)
    The small latch devices, kept small for speed, add to the 3.2 mV of the input pair.
 
+The quantizer leaned against its last decision
+   The 4 um pull-ups of D and DB hung on the StrongARM's AP and AN nodes, so the load
+   of each side followed the level that D held. In the diagnostic copy of ``tone`` at tt
+   on 9bd13ea the latch decided against the sign of its summing node in 20 of 743
+   cycles, by up to 3.7 mV, and a run of the quantizer alone with 60 fF on D and DB put
+   its threshold 1.3 to 1.8 mV toward the opposite side. The pull-ups are now driven
+   from the S and R inverters through a further inverter each, and the shift is under
+   0.3 mV. ``tone`` at tt with that change on top of 9bd13ea read 48.56 dB.
+
 Sequencer
 ---------
 
@@ -334,11 +343,14 @@ Co-simulated runs were 1.4 times slower
 
 The tone figure moved 4.7 dB with the tolerance
    On 9bd13ea ``tone`` read 47.86 dB at tt at the default reltol in CI and 52.53 dB at
-   reltol = 1e-4 (``make tone-tolerance``), with the same circuit. The in-band noise of a
-   608-point record is then set partly by the transient's error, and the default-tolerance
-   figure misses the 48 dB row. Running the bench at 1e-4 costs about twice its CPU time,
-   which the bench budget does not allow yet, so the bench is unchanged and both cases
-   are listed.
+   reltol = 1e-4 (``make tone-tolerance``). A fit of the three loop equations to a
+   diagnostic copy of the bench at tt on the same commit left residuals of 2.4e-5,
+   9.5e-6 and 1.1e-5 of full scale rms for integrator 1, integrator 2 and the quantizer
+   input, each more than 40 dB under the measured in-band noise, with the coefficients
+   within 1.7% of the design. The tolerance therefore changes which bit pattern the
+   loop falls into, and the 608-point figure, with three noise bins in the band, follows
+   the pattern tones by several dB (``scripts/tone_spread.py``). The miss and the move
+   are listed until the model accounts for them.
 
 A 370-MOS run took 7.3 s a cycle
    ngspice caps its internal step at the ``.tran`` step when no maximum step is given.

@@ -117,11 +117,17 @@ amplifier's PMOS devices and cascodes with 10 um fingers (225 extracted MOS in i
 stress margin rises to -0.033 V at tt and -0.028 V at ss_hot. The pending list and the
 closing figures of each issue follow the latest clean-clone run.
 
-The `tone` figure depends on the simulator's tolerance. `make tone-tolerance` on 9bd13ea
-read 52.53 dB at reltol = 1e-4 against 47.86 dB at the default tolerance, which CI uses,
-so most of the typical tone's miss is numerical error of the transient and not the
-circuit. The tighter tolerance costs about twice the CPU time of a bench that is already
-over its budget, and both cases stay listed. The crossings of the ranges (`make
+The `tone` figure moves with anything that changes the loop's bit pattern, the
+simulator's tolerance included. `make tone-tolerance` on 9bd13ea read 52.53 dB at
+reltol = 1e-4 against 47.86 dB at the default tolerance, which CI uses. The tone sits on
+a bin and the 608-point record leaves three noise bins in the band, so the pattern tones
+of the 1-bit loop decide the figure. Over 50 start states of the loop equations
+(`scripts/tone_spread.py --draws 50`) it has a median of 55.05 dB and a standard
+deviation of 4.7 dB, and 2% of the states read below 48 dB. The transistor runs so far
+(47.86, 48.56, 51.06 and 52.53 dB) sit below that median, in line with the 4.2 dB that
+an earlier 2545-cycle run lost against the ideal loop, and a fit of the loop equations
+to a diagnostic copy of the bench found no error in the circuit that explains it. Both
+cases stay listed for the model to explain. The crossings of the ranges (`make
 crossings`, doc/corners.rst) hold every row but the bootstrap's stress margin.
 
 ![Layout of integrator 1](doc/integrator1_layout.png)
