@@ -35,15 +35,15 @@ The model and the logic flow follow.
 |---|---|---|
 | `integrator1`, `ota1` | folded-cascode OTA with SC CMFB on a cascoded replica reference, shared Cs1 for input and DAC, boosted reset; drawn | 37 + 11 |
 | `integrator2`, `ota2` | the same at half current, crossed feedforward branch C22, bottom plates tied to VCM in phase 2 | 41 + 11 |
-| `quantizer` | passive sum of Cq1, Cq2, Cq3, StrongARM latch, output latch for the DAC's 100 fF, PD clear | 53 |
+| `quantizer` | passive sum of Cq1, Cq2, Cq3, StrongARM latch, output latch for the DAC's 100 fF, PD clear | 57 |
 | `bootstrap` (two) | constant-Vgs gate for the input switches of one pin, pull-down on the bottom plate | 2 × 14 |
-| `booster` | phases boosted to VCM + 0.6 to 0.75 VDD for the switches at VCM, RST-gated phase 2, power-down clamps | 27 |
+| `booster` | phases boosted to VCM + 0.6 to 0.75 VDD for the switches at VCM, RST-gated phase 2, power-down clamps | 24 |
 | `clockgen` | non-overlapping and delayed phases, late phase P1DL, latch strobe | 54 |
 | `bias` | beta multiplier on rppd with start-up, power-down, VCM divider | 21 |
 | `sequencer` | SystemVerilog, synthesised by Yosys to sg13g2_stdcell | 418 |
 | `kavnotch_sdm` | top level with estimated wire loads between the blocks | |
 
-The analog blocks hold 283 MOS against the plan's 300, and the sequencer 418 against 400,
+The analog blocks hold 284 MOS against the plan's 300, and the sequencer 418 against 400,
 since reset now ends 8 cycles before VALID on a flop of its own.
 
 ## Pins
