@@ -349,8 +349,10 @@ The tone figure moved 4.7 dB with the tolerance
    input, each more than 40 dB under the measured in-band noise, with the coefficients
    within 1.7% of the design. The tolerance therefore changes which bit pattern the
    loop falls into, and the 608-point figure, with three noise bins in the band, follows
-   the pattern tones by several dB (``scripts/tone_spread.py``). The miss and the move
-   are listed until the model accounts for them.
+   the pattern tones by several dB (``scripts/tone_spread.py``). On 884390b, with the
+   10 um fingers and the buffered quantizer drivers, the bench read 50.16 dB (``signoff
+   sim`` at tt). The move between tolerances stays listed until the model accounts for
+   the spread.
 
 A 370-MOS run took 7.3 s a cycle
    ngspice caps its internal step at the ``.tran`` step when no maximum step is given.

@@ -124,10 +124,12 @@ a bin and the 608-point record leaves three noise bins in the band, so the patte
 of the 1-bit loop decide the figure. Over 50 start states of the loop equations
 (`scripts/tone_spread.py --draws 50`) it has a median of 55.05 dB and a standard
 deviation of 4.7 dB, and 2% of the states read below 48 dB. The transistor runs so far
-(47.86, 48.56, 51.06 and 52.53 dB) sit below that median, in line with the 4.2 dB that
-an earlier 2545-cycle run lost against the ideal loop, and a fit of the loop equations
-to a diagnostic copy of the bench found no error in the circuit that explains it. Both
-cases stay listed for the model to explain. The crossings of the ranges (`make
+(47.86, 48.56, 51.06 and 52.53 dB, and 50.16 dB from `signoff sim` of `tone` at tt on
+884390b, which has the 10 um fingers and the buffered quantizer drivers) sit below that
+median, in line with the 4.2 dB that an earlier 2545-cycle run lost against the ideal
+loop, and a fit of the loop equations to a diagnostic copy of the bench found no error
+in the circuit that explains it. The tolerance case stays listed, and the model is to
+explain the loss. The crossings of the ranges (`make
 crossings`, doc/corners.rst) hold every row but the bootstrap's stress margin.
 
 ![Layout of integrator 1](doc/integrator1_layout.png)
