@@ -13,20 +13,7 @@ import numpy as np
 sys.path.insert(0, ".")
 from kavnotch import loop  # noqa: E402
 from kavnotch.measure import sndr_db  # noqa: E402
-
-SETTLE = 128
-RECORD = 608
-TONE_HZ = loop.FS_HZ / 152
-AMPLITUDE_FS = 10 ** (-6 / 20)
-
-
-def run(u, v1, v2, a1, c1, b2, k1, k2, b3, p1, p2):
-    d = np.empty(len(u))
-    for n, un in enumerate(u):
-        dn = 1.0 if k1 * v1 + k2 * v2 + b3 * un > 0 else -1.0
-        d[n] = dn
-        v1, v2 = p1 * v1 + a1 * (un - dn), p2 * v2 + c1 * v1 + b2 * un
-    return d
+from benches.tone_post import AMPLITUDE_FS, RECORD, SETTLE, TONE_HZ  # noqa: E402
 
 
 def main():
@@ -46,7 +33,7 @@ def main():
     figures = []
     for _ in range(args.draws):
         v1, v2 = args.state_rms * rng.standard_normal(2)
-        bits = run(u, v1, v2, **coefficients)
+        bits = loop.run_ideal(u, v1, v2, **coefficients)
         figures.append(sndr_db(bits, loop.FS_HZ, TONE_HZ, loop.BAND_HZ, settle=SETTLE))
     figures = np.array(figures)
 
