@@ -114,8 +114,10 @@ Later commits changed the figures of this table in places. Commit f9d0445 draws 
 amplifier's PMOS devices and cascodes with 10 um fingers (225 extracted MOS in integrator
 1 instead of 290) and gives RSTX a shielded track; `signoff sim` of `settle` on it reads
 11.26, 13.20, 13.09 and 10.37 ns at tt, ss_cold, ss_hot and ff_hot, and the bootstrap's
-stress margin rises to -0.033 V at tt and -0.028 V at ss_hot. The pending list and the
-closing figures of each issue follow the latest clean-clone run.
+stress margin rises to -0.033 V at tt and -0.028 V at ss_hot. In the clean-clone CI run of
+04fda35, which also has the quantizer's buffered output drivers, stf_dc reads -0.005 to
+0.032 dB and stf_inband 0.56 to 0.60 dB over the four corners, both met, and stf_offset
+-0.23 to +0.85 %FS over the 100 draws, still missed. The pending list follows that run.
 
 The `tone` figure moves with anything that changes the loop's bit pattern, the
 simulator's tolerance included. `make tone-tolerance` on 9bd13ea read 52.53 dB at
