@@ -179,7 +179,7 @@ extraction and its settling row). The layout needs Python with the klayout modul
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block, and the top level |
 | `rtl/` | the sequencer |
-| `benches/` | ngspice decks and their post scripts |
+| `benches/` | ngspice decks and their post scripts, and the sequencer's self-checking testbench (`logic`) |
 | `kavnotch/` | measurement code (sinc2, SNDR, edges, supply power), the loop-coefficient fit, the linear loop and the ideal loop |
 | `scripts/` | Yosys script, netlist converter, layout script, plots and the results table |
 | `signoff/` | both configurations, their locked limits and the pending list |
