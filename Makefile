@@ -10,7 +10,7 @@ SEQUENCER := build/sequencer
 CONFIG := signoff/kavnotch.toml
 DRAWN := signoff/integrator1.toml
 
-.PHONY: all sequencer cosim layout check test signoff crossings tone-tolerance settle-cm clean
+.PHONY: all sequencer cosim layout check test signoff crossings tone-tolerance tone-long settle-cm clean
 
 all: sequencer cosim layout
 
@@ -61,6 +61,10 @@ crossings: all
 tone-tolerance: all
 	signoff sim $(CONFIG) tone --corner tt
 	signoff sim corners/tone_reltol.toml tone --corner tt
+
+# The tone bench with 2560 cycles after VALID at tt, for the comparison with the model (outside CI)
+tone-long: all
+	signoff sim corners/tone_long.toml tone --corner tt --at record=2432
 
 # Integrator 1 with the input common mode 50 mV either side of the references' (outside CI)
 settle-cm: all
