@@ -10,7 +10,7 @@ SEQUENCER := build/sequencer
 CONFIG := signoff/kavnotch.toml
 DRAWN := signoff/integrator1.toml
 
-.PHONY: all sequencer cosim layout check test signoff crossings tone-tolerance settle-cm clean
+.PHONY: all sequencer cosim layout flow check test signoff crossings tone-tolerance settle-cm clean
 
 all: sequencer cosim layout
 
@@ -42,6 +42,10 @@ build/gds/integrator1.gds: scripts/layout/integrator1.py
 # Layout picture for the documents (outside CI)
 doc/integrator1_layout.png: build/gds/integrator1.gds scripts/plot_layout.py
 	$(KLAYOUT_PYTHON) scripts/plot_layout.py $< -o $@ --width 700
+
+# The sequencer through ORFS, routed and timed (outside CI, where the flow bench runs it)
+flow:
+	scripts/flow/run.sh build/flow
 
 check: test signoff
 
