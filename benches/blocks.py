@@ -71,7 +71,7 @@ set wr_vecnames
 dc Vtarget {low} {high} {step}
 let vin = v(ginp) - v(ginn)
 let vout = v(goutp) - v(goutn)
-wrdata {name}_dc.dat vout vin
+wrdata {name}_dc.dat v(target) vout vin
 noise v(goutp, goutn) Vprobep dec 10 1k 1g
 setplot noise1
 wrdata {name}_noise.dat inoise_spectrum
@@ -88,6 +88,7 @@ class Amplifier:
     gain_high_db: float
     noise_white: float  # input-referred density at WHITE_HZ, V^2/Hz
     noise_band: float   # excess over the white level integrated over the band, V^2
+    swing: float        # differential output range, V
 
 
 @dataclass(frozen=True)
@@ -129,18 +130,28 @@ def _run(corner, name, text):
 def amplifier(corner, name, load):
     """DC input error over the swing, gain at its ends and input-referred noise of one OTA."""
     step = SWING_V / 20
+    reach = 0.9 * corner.vdd
     text = OTA_DECK.format(name=name, header=corner.header, netlist=corner.netlist, load=load,
-                           low=-SWING_V, high=SWING_V + step / 2, step=step)
+                           low=-reach, high=reach + step / 2, step=step)
     _run(corner, f"{name}_model", text)
 
-    dc = read_table(os.path.join(corner.directory, f"{name}_dc.dat"), ["vout", "vin"])
-    vout, vin = dc["vout"], dc["vin"]
-    if vout.size < 21 or abs(vout[0] + SWING_V) > 0.01 or abs(vout[-1] - SWING_V) > 0.01:
+    dc = read_table(os.path.join(corner.directory, f"{name}_dc.dat"), ["v(target)", "vout", "vin"])
+    target, vout, vin = dc["v(target)"], dc["vout"], dc["vin"]
+    inside = np.abs(target) <= SWING_V + 1e-9
+    if np.count_nonzero(inside) < 21 or np.max(np.abs(vout[inside] - target[inside])) > 0.01:
         raise RecordError(f"{name}: the servo did not hold the output over +-{SWING_V} V")
-    fit = np.polynomial.Polynomial.fit(vout, vin, ERROR_ORDER).convert()
+    fit = np.polynomial.Polynomial.fit(vout[inside], vin[inside], ERROR_ORDER).convert()
     error = tuple(float(c) for c in fit.coef)
     slope = fit.deriv()
     gains = [20 * np.log10(1.0 / abs(slope(v))) for v in (0.0, -SWING_V / 2, SWING_V / 2)]
+
+    # output range: where the small-signal gain stays within 20 dB of its value at zero
+    local = np.abs(np.diff(vout) / np.diff(vin))
+    middle = 0.5 * (vout[1:] + vout[:-1])
+    holding = local >= 0.1 * local[np.argmin(np.abs(middle))]
+    swing = min(np.max(middle[holding]), -np.min(middle[holding]))
+    if swing < SWING_V:
+        raise RecordError(f"{name}: the output range is only +-{swing:.3f} V")
 
     noise = read_table(os.path.join(corner.directory, f"{name}_noise.dat"),
                        ["frequency", "inoise_spectrum"])
@@ -152,7 +163,7 @@ def amplifier(corner, name, load):
     above = np.clip(density[inside] - white, 0.0, None)
     excess = float(np.sum(0.5 * (above[1:] + above[:-1]) * np.diff(f[inside])))
     return Amplifier(error=error, dc_gain_db=gains[0], gain_low_db=gains[1], gain_high_db=gains[2],
-                     noise_white=white, noise_band=excess)
+                     noise_white=white, noise_band=excess, swing=float(swing))
 
 
 def settle_deck(corner):
@@ -247,7 +258,8 @@ def parameters(corner):
     params = Parameters(
         a1=loop.a1, b1=loop.b1, c1=loop.c1, b2=loop.b2, k1=loop.k1, k2=loop.k2, b3=loop.b3,
         m1=loop.m1, load1=loop.a1, load2=(C21 + C22) / CI2, vref=corner.vref,
-        ota1_error=ota1.error, ota2_error=ota2.error,
+        ota1_error=ota1.error, ota2_error=ota2.error, swing1=ota1.swing, swing2=ota2.swing,
+        error_range=SWING_V,
         tau1=step1.tau, slew1=step1.slew, tau2=tau2, slew2=step1.slew / 2,
         t_settle=step1.t_available,
         q_offset=offset_q, q_hysteresis=fit.memory,
@@ -261,6 +273,7 @@ def parameters(corner):
         "ota1_gain_high_db": ota1.gain_high_db, "ota1_offset_mv": 1e3 * ota1.error[0],
         "ota2_dc_gain_db": ota2.dc_gain_db, "ota2_gain_low_db": ota2.gain_low_db,
         "ota2_gain_high_db": ota2.gain_high_db, "ota2_offset_mv": 1e3 * ota2.error[0],
+        "ota1_swing_v": ota1.swing, "ota2_swing_v": ota2.swing,
         "ota1_noise_nv_rthz": 1e9 * np.sqrt(ota1.noise_white),
         "ota2_noise_nv_rthz": 1e9 * np.sqrt(ota2.noise_white),
         "tau1_ns": 1e9 * step1.tau, "slew1_v_per_us": 1e-6 * step1.slew,

@@ -29,6 +29,11 @@ class Parameters:
     # OTA input error (differential volts) as a polynomial of the output, lowest order first
     ota1_error: tuple = ()
     ota2_error: tuple = ()
+    # the amplifiers' output range and the range over which their error polynomials were
+    # fitted (differential volts); beyond it the polynomial holds its end value
+    swing1: float = np.inf
+    swing2: float = np.inf
+    error_range: float = np.inf
     # settling time constant (s) and slew rate (V/s, differential)
     tau1: float = 0.0
     slew1: float = np.inf
@@ -60,9 +65,11 @@ class Parameters:
 class _Integrator:
     """One switched-capacitor integrator: its charge balance and its settling."""
 
-    def __init__(self, error, load, tau, slew, t_settle, vref):
+    def __init__(self, error, load, tau, slew, t_settle, vref, swing=np.inf, error_range=np.inf):
         # the error polynomial in full-scale units, e(x vref) / vref
         self.error = tuple(c * vref ** (i - 1) for i, c in enumerate(error))
+        self.swing = swing / vref
+        self.error_range = error_range / vref
         self.load = load
         self.tau = tau
         self.t_settle = t_settle
@@ -79,6 +86,8 @@ class _Integrator:
         return (1.0 - kept) * pole + kept, (1.0 - kept) * gain
 
     def _error(self, v):
+        if np.isfinite(self.error_range):
+            v = np.clip(v, -self.error_range, self.error_range)
         result = self.error[-1]
         for c in self.error[-2::-1]:
             result = result * v + c
@@ -96,6 +105,8 @@ class _Integrator:
             target = before - (1.0 + self.load) * held
             for _ in range(3):
                 target = before - (1.0 + self.load) * self._error(target)
+        if np.isfinite(self.swing):
+            target = np.clip(target, -self.swing, self.swing)
         if self.tau <= 0.0:
             return target
 
@@ -134,9 +145,9 @@ def simulate(params, u, seed=0, v1=0.0, v2=0.0, d_prev=-1, states=False):
     samples, count = inputs.shape
 
     first = _Integrator(params.ota1_error, params.load1, params.tau1, params.slew1, params.t_settle,
-                        params.vref)
+                        params.vref, params.swing1, params.error_range)
     second = _Integrator(params.ota2_error, params.load2, params.tau2, params.slew2, params.t_settle,
-                         params.vref)
+                         params.vref, params.swing2, params.error_range)
 
     # The noise is an estimate sized from .noise and kT/C, because ngspice has no periodic
     # noise analysis and its devices are silent in a transient run.
