@@ -1,5 +1,7 @@
 """Wake-up, DC transfer and power of the modulator bench."""
 
+from dataclasses import dataclass
+
 import numpy as np
 
 from kavnotch.bench import CLOCK_HZ, bits_after, main, supply, table
@@ -33,6 +35,35 @@ def settled_cycle(times, values, tolerance, final):
     if outside[-1] + 1 >= times.size:
         raise RecordError("a wake-up level has not settled before the input step")
     return times[outside[-1] + 1]
+
+
+@dataclass(frozen=True)
+class Windows:
+    input_fs: np.ndarray  # input at each CLK fall from the end of reset
+    plus: np.ndarray      # decisions behind the DOUT bits of the +0.25 FS window
+    minus: np.ndarray     # and of the -0.25 FS window
+
+
+def windows(vdd):
+    """The DC windows as decisions of a loop that starts from zero states at the first CLK
+    fall after reset ends. DOUT at a CLK fall holds the decision on the input sampled at the
+    fall before."""
+    w = table("modulator.dat", ["time", "v(clk)", "v(pd)", "v(dout)", "v(valid)"])
+    t = w["time"]
+    period = 1.0 / CLOCK_HZ
+    t_valid, t_release = release_to_rise(t, w["v(pd)"], w["v(valid)"], 0.5 * vdd)
+    t_run = t_release + t_valid - FREE_CYCLES * period
+    falls = crossings(t, w["v(clk)"], 0.5 * vdd, -1)
+    falls = falls[falls > t_run]
+
+    t_step = STEP_CYCLE * period
+    _, plus = bits_after(t, w["v(clk)"], w["v(dout)"], vdd, t_release + t_valid, WINDOW)
+    _, minus = bits_after(t, w["v(clk)"], w["v(dout)"], vdd, t_step + SECOND_WINDOW_DELAY * period, WINDOW)
+    decision = lambda times: np.searchsorted(falls, times) - 1
+    if decision(plus)[0] < 0:
+        raise RecordError("the first window starts before reset ends")
+    return Windows(input_fs=np.where(falls < t_step, INPUT_FS, -INPUT_FS),
+                   plus=decision(plus), minus=decision(minus))
 
 
 def measure():

@@ -1,13 +1,11 @@
 """Loop coefficients from a short transistor run with D driven, and the linear STF and NTF."""
 
 import os
-import resource
-import subprocess
 import sys
 
 import numpy as np
 
-from kavnotch.bench import CLOCK_HZ, run_dir, supply
+from kavnotch.bench import CLOCK_HZ, main, run_dir, simulate, supply
 from kavnotch.coefficients import fit_loop
 from kavnotch.measure import RecordError, sample_bits
 from kavnotch.records import read_table
@@ -164,23 +162,6 @@ wrdata stf{first}.dat {saved}
 """
 
 
-def simulate(directory, name, text):
-    with open(os.path.join(directory, name + ".sp"), "w") as handle:
-        handle.write(text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    with open(os.path.join(directory, name + ".log"), "w") as log:
-        result = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=directory, stdout=log,
-                                stderr=subprocess.STDOUT)
-    seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    if result.returncode != 0:
-        raise RecordError(f"ngspice exited with {result.returncode}, see {name}.log")
-    with open(os.path.join(directory, name + ".log")) as log:
-        for line in log:
-            if "error" in line.lower() or "timestep too small" in line.lower():
-                raise RecordError(f"ngspice reported: {line.strip()}")
-    return seconds
-
-
 def read_record(path, first):
     w = read_table(path, ["time"] + NODES)
     t = w["time"]
@@ -266,18 +247,5 @@ def measure():
     return values
 
 
-def main():
-    try:
-        values = measure()
-    except (RecordError, ValueError, OSError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
-    for name, value in values.items():
-        if not np.isfinite(value):
-            print(f"error: {name} is not finite", file=sys.stderr)
-            sys.exit(1)
-        print(f"{name} = {value:.6g}")
-
-
 if __name__ == "__main__":
-    main()
+    main(measure)

@@ -1,6 +1,8 @@
 """Shared steps of the bench post scripts."""
 
 import os
+import resource
+import subprocess
 import sys
 
 import numpy as np
@@ -38,6 +40,34 @@ def bits_after(t, clk, dout, vdd, t_start, count):
     return sample_bits(t, dout, falls[:count], vdd), falls[:count]
 
 
+def start_ngspice(directory, name, text):
+    """Write NAME.sp into the run folder and start ngspice on it in the background."""
+    with open(os.path.join(directory, name + ".sp"), "w") as handle:
+        handle.write(text)
+    log = open(os.path.join(directory, name + ".log"), "w")
+    process = subprocess.Popen(["ngspice", "-b", name + ".sp"], cwd=directory, stdout=log,
+                               stderr=subprocess.STDOUT)
+    log.close()
+    return process
+
+
+def finish_ngspice(process, directory, name):
+    """Wait for a run; its exit status and any error line in its log fail it."""
+    if process.wait() != 0:
+        raise RecordError(f"ngspice exited with {process.returncode}, see {name}.log")
+    with open(os.path.join(directory, name + ".log")) as log:
+        for line in log:
+            if "error" in line.lower() or "timestep too small" in line.lower():
+                raise RecordError(f"ngspice reported: {line.strip()}")
+
+
+def simulate(directory, name, text):
+    """Run one deck to its end; returns the CPU seconds that it took."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    finish_ngspice(start_ngspice(directory, name, text), directory, name)
+    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+
+
 def report(figures):
     for name, value in figures.items():
         if not np.isfinite(value):
@@ -48,6 +78,6 @@ def report(figures):
 def main(measure):
     try:
         report(measure())
-    except RecordError as error:
+    except (RecordError, ValueError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)
