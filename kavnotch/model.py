@@ -1,5 +1,9 @@
 """Behavioural model of the modulator loop with the errors of its blocks, and its figures."""
 
+import dataclasses
+import json
+import math
+import warnings
 from dataclasses import dataclass, replace
 
 import numpy as np
@@ -51,6 +55,48 @@ class Parameters:
     @classmethod
     def ideal(cls):
         return cls()
+
+    @classmethod
+    def from_json(cls, path, missing_ok=False):
+        """Parameters from the parameters.json that the model bench leaves in its run folder.
+
+        An unknown field or a value that is not a number is an error. So is a missing field,
+        unless missing_ok, when it keeps its default with a warning (a file written before
+        the field was added).
+        """
+        try:
+            with open(path) as handle:
+                values = json.load(handle)
+        except OSError as error:
+            raise ValueError(f"cannot read {path}: {error.strerror}") from error
+        except json.JSONDecodeError as error:
+            raise ValueError(f"{path} is not JSON: {error}") from error
+        if not isinstance(values, dict):
+            raise ValueError(f"{path} holds no parameter set")
+
+        known = {field.name: field for field in dataclasses.fields(cls)}
+        unknown = sorted(set(values) - set(known))
+        if unknown:
+            raise ValueError(f"{path} has unknown fields: {', '.join(unknown)}")
+        missing = [name for name in known if name not in values]
+        if missing and not missing_ok:
+            raise ValueError(f"{path} has no {', '.join(missing)}")
+        if missing:
+            warnings.warn(f"{path} has no {', '.join(missing)}, kept at the defaults", stacklevel=2)
+
+        def number(name, value):
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or math.isnan(value):
+                raise ValueError(f"{path}: {name} = {value!r} is not a number")
+            return float(value)
+
+        for name, value in values.items():
+            if isinstance(known[name].default, tuple):
+                if not isinstance(value, list):
+                    raise ValueError(f"{path}: {name} is not a list of numbers")
+                values[name] = tuple(number(name, item) for item in value)
+            else:
+                values[name] = number(name, value)
+        return cls(**values)
 
     def linear_loop(self):
         """The linear loop of these coefficients with the leak and gain of each integrator."""
@@ -222,6 +268,7 @@ IM3_POINTS = 2**18
 IM3_RECORDS = 16
 IM3_WANTED_DBFS = -20.0
 IM3_INTERFERER_DBFS = -12.0
+IM3_LEVELS_DBFS = (IM3_WANTED_DBFS, IM3_INTERFERER_DBFS, IM3_INTERFERER_DBFS)
 # spectrum.choose_im3_bins(2**18): the least detuned set that leaves 2f1 - f2 clear
 IM3_BINS = (1725, 13793, 24150)
 
@@ -247,6 +294,8 @@ class Sweep:
     quantizer_gain: np.ndarray
     peak_db: float
     peak_level_dbfs: float
+    # bits after settling, one record a level
+    bits: np.ndarray
 
 
 def quantizer_gain(y, d):
@@ -270,7 +319,7 @@ def sndr_peak(params, levels_dbfs=SWEEP_LEVELS_DBFS, n=2**16, seed=1, settle=SET
     sndr = spectrum.sndr_db(bits[:, settle:], k * loop.FS_HZ / n, length=n)
     gain = quantizer_gain(states["y"][:, settle:], bits[:, settle:])
     level, peak = spectrum.largest(list(levels), sndr)
-    return Sweep(levels, sndr, gain, peak, float(level))
+    return Sweep(levels, sndr, gain, peak, float(level), bits[:, settle:])
 
 
 def stf_time_domain(params, levels_dbfs=STF_LEVELS_DBFS, frequencies_hz=STF_FREQUENCIES_HZ,
@@ -305,18 +354,30 @@ def tone_phases(seed, records=IM3_RECORDS):
                      for r in range(records)])
 
 
-def im3(params, seed=1, bins=IM3_BINS, n=IM3_POINTS, records=IM3_RECORDS, settle=SETTLE,
-        levels_dbfs=(IM3_WANTED_DBFS, IM3_INTERFERER_DBFS, IM3_INTERFERER_DBFS)):
-    """IM3 of the wanted tone and the two interferers, referred to the input.
+def im3_records(params, seed=1, bins=IM3_BINS, n=IM3_POINTS, records=IM3_RECORDS, settle=SETTLE,
+                levels_dbfs=IM3_LEVELS_DBFS):
+    """Bits after settling of the IM3 records, one a row, and the tone phases of each.
 
     A level of None leaves its tone out, with the phases drawn as before.
     """
     phases = tone_phases(seed, records)
     amplitudes = [0.0 if level is None else float(_amplitude(level)) for level in levels_dbfs]
     bits = simulate(params, _tones(bins, amplitudes, phases, n, settle), seed=[seed, 6])
+    return bits[:, settle:], phases
+
+
+def product_stf(params, bins=IM3_BINS, n=IM3_POINTS):
+    """The linear loop's STF at the 2f1 - f2 bin, which refers the product to the input."""
     _, product = spectrum.product_bins(bins, n)
-    stf = params.linear_loop().transfers(product * loop.FS_HZ / n)[0][0]
-    return spectrum.intermodulation(bits[:, settle:], n, bins, phases, stf, IM3_INTERFERER_DBFS)
+    return params.linear_loop().transfers(product * loop.FS_HZ / n)[0][0]
+
+
+def im3(params, seed=1, bins=IM3_BINS, n=IM3_POINTS, records=IM3_RECORDS, settle=SETTLE,
+        levels_dbfs=IM3_LEVELS_DBFS):
+    """IM3 of the wanted tone and the two interferers, referred to the input."""
+    bits, phases = im3_records(params, seed, bins, n, records, settle, levels_dbfs)
+    return spectrum.intermodulation(bits, n, bins, phases, product_stf(params, bins, n),
+                                    IM3_INTERFERER_DBFS)
 
 
 def model_summary(params, seed=1):

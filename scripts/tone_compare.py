@@ -5,11 +5,10 @@ median and spread of the model over seeded start states, as is the ideal loop. B
 bench's estimator (Hann window, mean noise bin scaled to the band) and the model's (4-term
 Blackman-Harris, noise bins summed) are printed.
 
-    python3 scripts/tone_compare.py RUN_FOLDER PARAMETERS_JSON [--vdd 1.2] [--draws 50]
+    python3 scripts/tone_compare.py RUN_FOLDER PARAMETERS_JSON [--vdd 1.2] [--draws 50] [--missing-ok]
 """
 
 import argparse
-import json
 import os
 import sys
 
@@ -18,14 +17,6 @@ import numpy as np
 sys.path.insert(0, ".")
 from benches import tone_post  # noqa: E402
 from kavnotch import loop, measure, model, spectrum  # noqa: E402
-
-
-def load_parameters(path):
-    with open(path) as handle:
-        values = json.load(handle)
-    for name in ("ota1_error", "ota2_error"):
-        values[name] = tuple(values[name])
-    return model.Parameters(**values)
 
 
 def estimators(bits):
@@ -49,13 +40,15 @@ def main():
     parser.add_argument("--vdd", type=float, default=1.2)
     parser.add_argument("--draws", type=int, default=50)
     parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--missing-ok", action="store_true",
+                        help="let fields missing from an older parameters.json keep their defaults")
     args = parser.parse_args()
 
     os.environ["SIGNOFF_DIR"] = args.run
     bits, u = tone_post.record(args.vdd)
     points = bits.size - tone_post.SETTLE
     transistors = estimators(2.0 * bits - 1.0)
-    fitted = spread(load_parameters(args.parameters), u, args.draws, args.seed)
+    fitted = spread(model.Parameters.from_json(args.parameters, args.missing_ok), u, args.draws, args.seed)
     ideal = spread(model.Parameters.ideal(), u, args.draws, args.seed)
 
     print(f"{points}-point record after {tone_post.SETTLE} settling cycles, "

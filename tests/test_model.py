@@ -1,3 +1,5 @@
+import dataclasses
+import json
 from dataclasses import replace
 
 import numpy as np
@@ -190,6 +192,14 @@ def test_sweep_peak_in_either_level_order():
     assert forward.peak_db == pytest.approx(np.max(forward.sndr_db))
 
 
+def test_sweep_keeps_the_bits_of_each_level():
+    n = 2**14 * 4
+    sweep = sndr_peak(Parameters.ideal(), levels_dbfs=(-30.0, -6.0), n=n, seed=2)
+    assert sweep.bits.shape == (2, n)
+    k = spectrum.nearest_bin(spectrum.WANTED_HZ, n)
+    assert spectrum.sndr_db(sweep.bits[1], k * FS / n) == pytest.approx(sweep.peak_db, abs=1e-9)
+
+
 # IM3 of a loop with a strong cubic term in OTA 1, on short records
 
 SHORT = 2**14
@@ -221,3 +231,57 @@ def test_interferers_alone_give_the_same_product(cubic_im3):
     with_wanted, without = cubic_im3["all"], cubic_im3["interferers"]
     assert without["im3_dbc"] == pytest.approx(with_wanted["im3_dbc"], abs=1.0)
     assert without["product_phase"] == pytest.approx(with_wanted["product_phase"], abs=0.1)
+
+
+# parameters.json
+
+FITTED = Parameters(a1=0.203, b1=0.2028, m1=2e-4, ota1_error=(0.0, 1.7e-3, 0.0, 5e-4), tau1=2e-9,
+                    slew1=1.6e8, swing1=0.9, q_offset=1e-3, noise1=6e-4)
+
+
+def write_json(path, values):
+    path.write_text(json.dumps(values))
+    return path
+
+
+def test_parameters_round_trip_through_json(tmp_path):
+    path = write_json(tmp_path / "parameters.json", dataclasses.asdict(FITTED))
+    assert Parameters.from_json(path) == FITTED
+    assert Parameters.from_json(path).ota1_error == (0.0, 1.7e-3, 0.0, 5e-4)
+
+
+def test_parameters_keep_infinity(tmp_path):
+    path = tmp_path / "parameters.json"
+    path.write_text(json.dumps(dataclasses.asdict(Parameters.ideal())))
+    assert "Infinity" in path.read_text()
+    assert Parameters.from_json(path) == Parameters.ideal()
+
+
+def test_missing_parameter_fails_unless_allowed(tmp_path):
+    values = dataclasses.asdict(FITTED)
+    del values["swing1"]
+    path = write_json(tmp_path / "parameters.json", values)
+    with pytest.raises(ValueError, match="swing1"):
+        Parameters.from_json(path)
+    with pytest.warns(UserWarning, match="swing1"):
+        params = Parameters.from_json(path, missing_ok=True)
+    assert params == replace(FITTED, swing1=np.inf)
+
+
+@pytest.mark.parametrize("change", [{"gain1": 1.0}, {"a1": "0.2"}, {"a1": None}, {"a1": float("nan")},
+                                    {"ota1_error": 0.001}, {"ota1_error": [0.0, "x"]}, {"tau1": True}])
+def test_garbled_parameters_fail(tmp_path, change):
+    values = dataclasses.asdict(FITTED)
+    values.update(change)
+    with pytest.raises(ValueError):
+        Parameters.from_json(write_json(tmp_path / "parameters.json", values))
+
+
+@pytest.mark.parametrize("text", ["", "{\"a1\": 0.2", "[0.2]"])
+def test_unreadable_parameters_fail(tmp_path, text):
+    path = tmp_path / "parameters.json"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        Parameters.from_json(path)
+    with pytest.raises(ValueError):
+        Parameters.from_json(tmp_path / "absent.json")
