@@ -262,12 +262,13 @@ def parameters(corner):
         error_range=SWING_V,
         tau1=step1.tau, slew1=step1.slew, tau2=tau2, slew2=step1.slew / 2,
         t_settle=step1.t_available,
-        q_offset=offset_q, q_hysteresis=fit.memory,
+        offset1=fit.offsets[0], offset2=fit.offsets[1], q_offset=offset_q, q_hysteresis=fit.memory,
         noise1=noise1, noise2=noise2, noise_q=noise_q)
 
     figures = {
         "a1": loop.a1, "b1": loop.b1, "c1": loop.c1, "b2": loop.b2, "k1": loop.k1, "k2": loop.k2,
         "b3": loop.b3, "m1": loop.m1, "p1_fit": loop.p1, "p2_fit": loop.p2,
+        "int1_offset_fs": fit.offsets[0], "int2_offset_fs": fit.offsets[1],
         "quantizer_offset_fs": offset_q, "quantizer_memory_fs": fit.memory,
         "ota1_dc_gain_db": ota1.dc_gain_db, "ota1_gain_low_db": ota1.gain_low_db,
         "ota1_gain_high_db": ota1.gain_high_db, "ota1_offset_mv": 1e3 * ota1.error[0],

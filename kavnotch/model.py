@@ -44,6 +44,9 @@ class Parameters:
     tau2: float = 0.0
     slew2: float = np.inf
     t_settle: float = 15.3e-9
+    # offset that each integrator adds a cycle (charge injection, amplifier offset)
+    offset1: float = 0.0
+    offset2: float = 0.0
     # quantizer, at the summing node at the design scale
     q_offset: float = 0.0
     q_hysteresis: float = 0.0
@@ -220,6 +223,10 @@ def simulate(params, u, seed=0, v1=0.0, v2=0.0, d_prev=-1, states=False):
             drive_q = drive_q + wq
         drive1 = params.b1 * (block + w1) if w1 is not None else params.b1 * block
         drive2 = params.b2 * block
+        if params.offset1:
+            drive1 = drive1 + params.offset1
+        if params.offset2:
+            drive2 = drive2 + params.offset2
         if w2 is not None:
             drive2 = drive2 + params.c1 * w2
 
@@ -412,7 +419,8 @@ ERROR_GROUPS = {
     "finite gain": ("ota1_error", "ota2_error"),
     "settling and slew": ("tau1", "slew1", "tau2", "slew2"),
     "coefficients": ("a1", "b1", "c1", "b2", "k1", "k2", "b3", "m1"),
-    "comparator": ("q_offset", "q_hysteresis"),
+    "offsets": ("offset1", "offset2", "q_offset"),
+    "comparator memory": ("q_hysteresis",),
     "noise": ("noise1", "noise2", "noise_q"),
 }
 
