@@ -10,7 +10,10 @@ Suppression by Transmission Zeroes" (Moue and Matsuzawa, sections 3 and 4).
 
 The macro is built at transistor level and runs at every corner. Integrator 1 is drawn
 by a klayout.db script, extracted, and simulated as drawn in every bench of the macro.
-The model and the logic flow follow.
+A numpy model of the loop takes its errors from block simulations at each corner and
+gives the peak SNDR and the IM3 figures, and the sequencer has a self-checking Icarus
+testbench and goes through the kit's OpenROAD flow. The datasheet is
+[doc/datasheet.rst](doc/datasheet.rst).
 
 ## Block diagram
 
@@ -153,8 +156,8 @@ to a Metal4 trunk on the right.
 ## Set-up
 
 The project needs `signoff`, the sign-off command installed on the design machines,
-with ngspice 45, Yosys (with read_slang), Icarus Verilog and the IHP SG13G2 kit under
-`$PDK_ROOT`. Python 3.11 needs numpy, scipy, matplotlib and pytest.
+with ngspice 45, Yosys (with read_slang), Icarus Verilog, OpenROAD with the
+OpenROAD-flow-scripts under `$FLOW_HOME`, and the IHP SG13G2 kit under `$PDK_ROOT`. Python 3.11 needs numpy, scipy, matplotlib and pytest.
 
     make          # builds the sequencer's netlist and integrator 1's GDS
     make check    # runs the Python tests, then signoff run on both configurations
@@ -162,11 +165,15 @@ with ngspice 45, Yosys (with read_slang), Icarus Verilog and the IHP SG13G2 kit 
 Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN means
 that every failing item stands in `signoff/pending`, which CI prints.
 
-Three targets run outside CI. `make settle-cm` runs the `settle` bench at ss_cold with the
+Six targets run outside CI. `make settle-cm` runs the `settle` bench at ss_cold with the
 input common mode 50 mV above and below the references' common mode. `make crossings` runs
 each block's shortest bench at the crossings of the ranges (`corners/crossings.toml`,
 results in doc/corners.rst). `make tone-tolerance` runs `tone` at the default tolerance
-and at reltol = 1e-4.
+and at reltol = 1e-4. `make tone-long` runs `tone` at tt with a 2432-point record after
+128 settling cycles (`corners/tone_long.toml`), which `scripts/tone_compare.py` reads
+against the model. `make flow` takes the sequencer through the OpenROAD flow into
+build/flow. `make datasheet-plots` redraws the datasheet's figures from named model and
+modulator runs.
 
 `signoff/kavnotch.toml` judges the macro (kind models, with integrator 1's layout key),
 and `signoff/integrator1.toml` the drawn integrator 1 alone (kind analog: DRC, LVS,
@@ -179,9 +186,9 @@ extraction and its settling row). The layout needs Python with the klayout modul
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block, and the top level |
 | `rtl/` | the sequencer |
-| `benches/` | ngspice decks and their post scripts, and the sequencer's self-checking testbench (`logic`) |
-| `kavnotch/` | measurement code (sinc2, SNDR, edges, supply power), the loop-coefficient fit, the linear loop and the ideal loop |
-| `scripts/` | Yosys script, netlist converter, layout script, plots and the results table |
+| `benches/` | ngspice decks and their post scripts, the command benches (`stf`, `model`, `modulator`, `logic`, `flow`), the model's block runs and the sequencer's self-checking testbench |
+| `kavnotch/` | measurement code (sinc2, SNDR, IM3, edges, supply power), the loop-coefficient fit, the linear loop, the ideal loop, the loop model and the flow's report reader |
+| `scripts/` | Yosys script, netlist converter, OpenROAD flow, layout script, plots, error budget, tone comparison and the results table |
 | `signoff/` | both configurations, their locked limits and the pending list |
 | `corners/` | configurations of the runs outside CI (crossings, tone tolerance) |
 | `tests/` | Python tests, their cases, and planted faults |
