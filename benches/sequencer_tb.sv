@@ -182,6 +182,22 @@ module sequencer_tb;
         clock_enable = 1'b0;
     endtask
 
+    // PD asserted from operation with CLK stopped at a level, and held there
+    task automatic assert_with_clock_held(logic level);
+        string name = level ? "high" : "low";
+        data_high = 1'b1;
+        repeat (3) @(posedge CLK);
+        hold_clock(level);
+        #(2 * Period);
+        check(RST === 1'b0 && VALID === 1'b1 && DOUT === 1'b1, {"outputs active before PD with CLK held ", name});
+        PD = 1'b1;
+        #(Settle);
+        expect_cleared({"PD with CLK held ", name});
+        #(5 * Period);
+        expect_cleared({"PD held with CLK held ", name});
+    endtask
+
+
     real release_shares[4] = '{0.2, 0.7, 0.45, 0.95};
     real assert_shares[4] = '{0.1, 0.4, 0.6, 0.9};
 
@@ -233,32 +249,14 @@ module sequencer_tb;
 
         // PD with CLK held high, then low
         repeat (8) @(posedge CLK);
-        data_high = 1'b1;
-        repeat (3) @(posedge CLK);
-        hold_clock(1'b1);
-        #(2 * Period);
-        check(RST === 1'b0 && VALID === 1'b1 && DOUT === 1'b1, "outputs active before PD with CLK held high");
-        PD = 1'b1;
-        #(Settle);
-        expect_cleared("PD with CLK held high");
-        #(5 * Period);
-        expect_cleared("PD held with CLK held high");
+        assert_with_clock_held(1'b1);
         data_high = 1'b0;
         clock_enable = 1'b1;
         repeat (3) @(posedge CLK);
         release_and_count(0.6, "release after CLK held high");
 
         repeat (4) @(posedge CLK);
-        data_high = 1'b1;
-        repeat (3) @(posedge CLK);
-        hold_clock(1'b0);
-        #(2 * Period);
-        check(RST === 1'b0 && VALID === 1'b1 && DOUT === 1'b1, "outputs active before PD with CLK held low");
-        PD = 1'b1;
-        #(Settle);
-        expect_cleared("PD with CLK held low");
-        #(5 * Period);
-        expect_cleared("PD held with CLK held low");
+        assert_with_clock_held(1'b0);
 
         // release while CLK is held: nothing moves until the clock runs
         PD = 1'b0;
