@@ -75,18 +75,19 @@ settle-cm: all
 	signoff sim $(CONFIG) settle --corner ss_cold --at vinoffset=-0.05,0.05
 
 # Datasheet figures from run folders (outside CI). MODEL_RUNS lists model runs as
-# [LABEL=]FOLDER, WORST is the model run of the worst corner and MODULATOR_RUN a modulator
+# [LABEL=]FOLDER, WORST is the model run of the corner with the lowest SNDR, WORST_IM3 that of the
+# highest IM3, and MODULATOR_RUN a modulator
 # run, for example MODEL_RUNS="tt=build/runs/model_tt ss_cold=build/runs/model_ss_cold".
 # PLOT_FLAGS=--missing-ok takes a parameters.json that predates a model field.
 PLOT := $(PYTHON) scripts/plot_datasheet.py
 
 datasheet-plots:
-	@test -n "$(MODEL_RUNS)" -a -n "$(WORST)" -a -n "$(MODULATOR_RUN)" || \
-		{ echo "datasheet-plots needs MODEL_RUNS, WORST and MODULATOR_RUN" >&2; exit 1; }
+	@test -n "$(MODEL_RUNS)" -a -n "$(WORST)" -a -n "$(WORST_IM3)" -a -n "$(MODULATOR_RUN)" || \
+		{ echo "datasheet-plots needs MODEL_RUNS, WORST, WORST_IM3 and MODULATOR_RUN" >&2; exit 1; }
 	$(PLOT) stf-ntf $(WORST) $(PLOT_FLAGS) -o doc/stf_ntf.png
 	$(PLOT) model-spectrum $(WORST) $(PLOT_FLAGS) -o doc/model_spectrum.png
 	$(PLOT) sndr-level $(MODEL_RUNS) $(PLOT_FLAGS) -o doc/sndr_level.png
-	$(PLOT) im3-spectrum $(WORST) $(PLOT_FLAGS) -o doc/im3_spectrum.png
+	$(PLOT) im3-spectrum $(WORST_IM3) $(PLOT_FLAGS) -o doc/im3_spectrum.png
 	$(PLOT) wakeup $(MODULATOR_RUN) $(PLOT_FLAGS) -o doc/wakeup.png
 
 clean:
