@@ -6,7 +6,6 @@ cases through it (headroom, range, stability and start-up at the worst corner, t
 logic's sequences and the CPU time of the longest runs) and reported only faults that
 they could show. A second reading of the plan added cases R1 to R3. The table keeps
 each finding with the fix that the design carries and the test or run that covers it.
-A run named "later" does not exist yet and stands in the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -46,8 +45,10 @@ A run named "later" does not exist yet and stands in the pending list.
      - Tones sit on bins within 0.1% of their frequencies, chosen so that no other
        product up to 15th order lands within 6 bins of 2f1 - f2, on 2^18-point records
        with a Blackman-Harris window.
-     - later: the model's IM3 tests on synthetic records with a planted product, tones
-       in both orders and a truncated record
+     - ``tests/test_spectrum.py`` and ``tests/test_model.py``: a planted product of known
+       level and phase read back within 1 dB, tones in both orders, a truncated or garbled
+       record. The plan's example bins fail the 15th-order rule at 10th and 11th order and
+       stay in as a listed miss; the model uses bins 1725, 13793 and 24150 of 2^18
    * - F4
      - Even on detuned bins one ideal-loop record reads -53 to -76 dBc in the product's
        bin, because a pattern tone of the 1-bit loop sits 2 bins away.
@@ -55,8 +56,10 @@ A run named "later" does not exist yet and stands in the pending list.
      - im3_dbc is the product coherent with 2 phi1 - phi2, averaged over 16 fixed-seed
        records, with the worst single-record bin, the incoherent floor and the ideal
        loop's figure printed beside it. The limit stays -65 dBc.
-     - later: ``model`` at every corner, with single-tone records giving a product at
-       the floor
+     - ``model`` at every corner (-81.6 to -93.9 dBc against an averaging floor of about
+       -85 dBc, ``signoff sim`` at each corner on 8ac2c44); records of each tone alone
+       give a product at the floor, and the two interferers alone the same product, in
+       ``tests/test_model.py``
    * - F5
      - A 1-bit loop sets its own quantizer gain (1.4 at -2 dBFS, 2.0 at -20 dBFS), so
        out-of-band tones see +11 to +20 dB beyond the notch in the time domain against
@@ -65,7 +68,9 @@ A run named "later" does not exist yet and stands in the pending list.
      - The STF and NTF rows are figures of the linear loop at the design scale. The
        model prints the effective gain and the time-domain STF beyond the notch at -6,
        -12 and -20 dBFS.
-     - later: ``stf`` at every corner and the time-domain figures of ``model``
+     - ``stf`` at every corner; ``model`` prints the effective gain (1.39 to 1.42 at
+       -2 dBFS, 1.87 to 1.90 at -20 dBFS) and the tone gain beyond the notch (+7.3, +13.4
+       and +19.5 to +20.1 dB at -6, -12 and -20 dBFS), shown in the datasheet
    * - F6
      - At 4 to 5 s a cycle an 800-MOS macro would need 80 to 110 minutes for ``tone``.
      - high
@@ -81,8 +86,9 @@ A run named "later" does not exist yet and stands in the pending list.
      - medium
      - Constant-Vgs bootstrapped input switches, boosted top-plate switches, and every
        tracking path under 0.5 ns at ss_cold.
-     - ``bootstrap`` prints the tracking time constant; ``tone`` at tt; later ``stf``
-       and the model's sampling skew
+     - ``bootstrap`` prints the tracking time constant; ``tone`` at tt; ``stf`` at every
+       corner. The model has no sampling skew of its own, because its coefficients come
+       from the ``stf`` run, whose input moves once a cycle
    * - F8
      - The first plan let a bootstrapped gate sit VDD above any two terminals, which is
        not true of gate to bulk while the channel is on, and said nothing of
@@ -100,7 +106,8 @@ A run named "later" does not exist yet and stands in the pending list.
      - ``stf`` must take the signed coefficients a1, c1, b2 and k1:k2:b3 from a short
        transistor run with D driven, at each corner, and apply the mismatch draws to
        them.
-     - later: ``stf`` (the rule stands with its pending rows)
+     - ``stf`` at every corner and over the draws, with the uncrossed C22 as a planted
+       fault on ``stf_suppression``
    * - R2
      - In phase 2 the bottom plates of C21 and C22 were only shorted across, so nothing
        held the input common mode of OTA 2 once reset ended. Injected charge builds up
@@ -197,9 +204,11 @@ are those of the results table in the README, unless the entry names another run
        gave 58.2 dB at tt. Integrator 1 as drawn then needed twice the tail current to
        settle at ss_cold, which leaves 54.2 dB at tt and 48.0 dB at ss_hot (clean-clone CI
        run of 7afdb96). The plan's
-       60 dB is not reached, and the margin on SNDR and IM3 with that gain curve waits
-       for the model.
-     - ``ota1`` and ``ota2`` at every corner; the model (pending)
+       60 dB is not reached. The model with that gain curve (49.7 to 55.5 dB at the
+       corners, fifth-order fit over ±0.4 V) reads a peak SNDR of 58.2 to 58.9 dB and an
+       IM3 of -81.6 dBc at worst, against 48 dB and -65 dBc.
+     - ``ota1`` and ``ota2`` at every corner; ``model`` at every corner (``signoff sim``
+       on 8ac2c44)
    * - L7
      - The planted power-down fault cannot be caught, because the StrongARM is held in
        reset and the sequencer clears DOUT and VALID itself.

@@ -250,6 +250,14 @@ The co-simulated RST stayed low for 17 ns
    Icarus starts the RTL's always blocks after time zero, so a PD high from the start
    went unseen. The RTL's PD is held low for the first 10 ps to give it an edge.
 
+The testbench reported 977 unknown outputs that were not there
+   Icarus 13 returns 1 for ``$isunknown`` of a concatenation even when every bit is
+   known. The testbench collects the outputs on a wire vector first and tests that.
+
+The routed sequencer's power grid failed at 30% utilisation
+   The platform's grid needs a core of about 55 um or more for its TopMetal1 stripes
+   (PDN-0185). The flow places the 37 cells at 15% in a die of about 101 um a side.
+
 Layout
 ------
 
@@ -357,3 +365,37 @@ The tone figure moved 4.7 dB with the tolerance
 A 370-MOS run took 7.3 s a cycle
    ngspice caps its internal step at the ``.tran`` step when no maximum step is given.
    The long benches use a 0.5 ns step.
+
+Model
+-----
+
+The model's first time constant for integrator 1 was 7.2 ns
+   The full-scale step in the ``settle`` deck slews and rings within 4 ns, then leaves
+   a tail of about 0.5 mV that decays over 5 to 6 ns (tt). A single pole fitted to the
+   log of the error between 5% and 0.2% of the step followed the tail. The model now
+   takes the time constant that leaves the measured residual at the end of phase 2,
+   2.05 ns at tt (340 ppm of the step at 16.3 ns).
+
+The model and the transistors differed by 0.2% of full scale at tt
+   The model had no offset in its integrators, while the transistor loop reads +0.2% FS
+   at both levels of the ``modulator`` bench. Each integrator's offset from the
+   coefficient fit now enters its equation. The modulator run at tt on the code before
+   that change read 0.195 %FS.
+
+The first planted fault for the model could not be caught
+   Cq1 wired with V1's halves crossed turns k1 negative, but the ``settle`` deck's own
+   quantizer, which forces D for the step, was crossed too. D then followed the input,
+   the packet was empty, and the model bench stopped with an error, which is no catch.
+   Two slips in integrator 2's amplifier (PMOS cascode gates on VBP, NMOS cascode gates
+   on VBN) took its gain from 58.2 dB to 50.9 and 39.9 dB at tt, which the loop does not
+   feel (the loop equations lose under 1 dB with a leak of 2% in integrator 1). The
+   planted fault crosses Cq2 instead, which the step run does not use, and the model then
+   reads 22.7 dB at tt.
+
+The plan's IM3 bins failed its own rule
+   With tones on bins 1723, 13789 and 24142 of 2^18 the products f2 - f1 - 8fw (10th
+   order) and f1 - 10fw (11th order) fall on bins 3431 and 3441, 5 bins from 2f1 - f2 on
+   bin 3436. The model uses bins 1725,
+   13793 and 24150, the least detuned set that leaves 6 bins clear up to 15th order, and
+   the test case of the plan's bins stays in as a listed miss.
+
