@@ -54,9 +54,12 @@ def main():
     print(f"{points}-point record after {tone_post.SETTLE} settling cycles, "
           f"{args.draws} start states for the model and the ideal loop")
     for index, name in enumerate(("Hann, mean noise bin", "Blackman-Harris, noise summed")):
-        print(f"{name}: transistors {transistors[index][0]:.2f} dB; "
-              f"model median {np.median(fitted[index]):.2f} dB, sd {fitted[index].std():.2f} dB; "
-              f"ideal loop median {np.median(ideal[index]):.2f} dB, sd {ideal[index].std():.2f} dB")
+        measured = transistors[index][0]
+        print(f"{name}: transistors {measured:.2f} dB; "
+              f"model median {np.median(fitted[index]):.2f} dB, sd {fitted[index].std():.2f} dB, "
+              f"{100 * np.mean(fitted[index] < measured):.0f}% below the transistors; "
+              f"ideal loop median {np.median(ideal[index]):.2f} dB, sd {ideal[index].std():.2f} dB, "
+              f"{100 * np.mean(ideal[index] < measured):.0f}% below")
 
 
 if __name__ == "__main__":
