@@ -6,20 +6,19 @@ configuration's netlist, and is read back here. Nothing is cached between benche
 
 import os
 import sys
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 
 import numpy as np
 
 from benches import stf
-from kavnotch.bench import CLOCK_HZ, simulate
+from kavnotch.bench import simulate
 from kavnotch.coefficients import fit_loop
+from kavnotch.loop import BAND_HZ
 from kavnotch.measure import RecordError, crossings
 from kavnotch.model import Parameters
 from kavnotch.records import read_table
 
 BOLTZMANN = 1.380649e-23
-PERIOD = 1.0 / CLOCK_HZ
-
 # Capacitors of the design (unit counts of the cells, kit's cmim at about 1.5 fF/um^2), used
 # only for the kT/C estimate: Cs1 4 x 50 fF, C21 7 x 15 fF, C22 4 x 15 fF, Ci2 28 x 15 fF,
 # Cq1 + Cq2 + Cq3 63 x 5 fF.
@@ -34,9 +33,8 @@ CQ = 315e-15
 SWING_V = 0.4
 ERROR_ORDER = 5
 
-# Band of the input-referred noise, and the white level's frequency (above the flicker
-# corner, well below the amplifiers' unity-gain frequency)
-BAND_HZ = 388.5e3
+# The white level's frequency is above the flicker corner and well below the amplifiers'
+# unity-gain frequency.
 OSR = 38
 WHITE_HZ = 20e6
 
@@ -287,6 +285,3 @@ def parameters(corner):
         figures.update({f"{name}_error_c{k}": c for k, c in enumerate(result.error)})
     return params, figures
 
-
-def without_noise(params):
-    return replace(params, noise1=0.0, noise2=0.0, noise_q=0.0)

@@ -8,8 +8,6 @@ transistors'.
 
 import os
 
-import numpy as np
-
 from benches import blocks, modulator_post
 from kavnotch import model
 from kavnotch.bench import finish_ngspice, main, start_ngspice
