@@ -107,7 +107,7 @@ each finding with the fix that the design carries and the test or run that cover
        transistor run with D driven, at each corner, and apply the mismatch draws to
        them.
      - ``stf`` at every corner and over the draws, with the uncrossed C22 as a planted
-       fault on ``stf_suppression``
+       fault on ``stf_suppression_corners``
    * - R2
      - In phase 2 the bottom plates of C21 and C22 were only shorted across, so nothing
        held the input common mode of OTA 2 once reset ended. Injected charge builds up
@@ -214,7 +214,8 @@ are those of the results table in the README, unless the entry names another run
        reset and the sequencer clears DOUT and VALID itself.
      - low
      - It stays in as a listed miss. The next circuit fault wires C22 uncrossed.
-     - the ``[[fault]]`` on ``spec:stf_suppression``
+     - the ``[[fault]]`` on ``spec:stf_suppression_corners``, the suppression at each
+       corner without draws
    * - L8
      - The boosted nodes reached their rails only through off clamps, so the operating
        points converged only by ngspice's transient fallback.

@@ -99,6 +99,8 @@ def main():
                         help="what each values file simulated, in the same order (such as 'integrator 1 extracted')")
     parser.add_argument("--limits", action="append", required=True, type=pathlib.Path)
     parser.add_argument("--run", required=True, help="the run that made the figures, in words")
+    parser.add_argument("--model-rows", default="",
+                        help="rows that the loop model gives, comma-separated, with the words for their netlist after a colon")
     parser.add_argument("--readme", type=pathlib.Path, default=pathlib.Path("README.md"))
     parser.add_argument("--corners", help="corners to tabulate, comma-separated (default: the sign-off corners)")
     parser.add_argument("--rst", type=pathlib.Path,
@@ -112,6 +114,12 @@ def main():
     for path, netlist in zip(args.values, args.netlist):
         for name, where in read_values(path).items():
             rows[name] = {w: (value, unit, netlist) for w, (value, unit, _) in where.items()}
+    if args.model_rows:
+        names, _, words = args.model_rows.partition(":")
+        for name in names.split(","):
+            if name not in rows:
+                sys.exit(f"error: no row {name} in the values files")
+            rows[name] = {w: (value, unit, words or "model") for w, (value, unit, _) in rows[name].items()}
     limits = {}
     for path in args.limits:
         limits.update(read_limits(path))
