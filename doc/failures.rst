@@ -382,7 +382,8 @@ The model and the transistors differed by 0.2% of full scale at tt
    coefficient fit now enters its equation. The modulator run at tt on the code before
    that change read 0.195 %FS, and 0.098 %FS after it. At ss_cold, ss_hot and ff_hot the
    fitted offsets are 0.5 to 0.7 %FS referred to the input, because the fit runs during
-   start-up, and the agreement there reads 0.54 to 0.68 %FS (open, with the fit).
+   start-up, and the agreement there reads 0.54 to 0.68 %FS in the CI run of 9de1e49
+   (open, with the fit).
 
 The first planted fault for the model could not be caught
    Cq1 wired with V1's halves crossed turns k1 negative, but the ``settle`` deck's own
