@@ -17,17 +17,17 @@ def case(name):
 # summary
 
 def test_passing_log():
-    assert parse(case("logic_pass.log")) == {"checks": 1396, "failures": 0, "unknowns": 0, "cycles": 674}
+    assert parse(case("logic_pass.txt")) == {"checks": 1396, "failures": 0, "unknowns": 0, "cycles": 674}
 
 
 def test_failures_and_unknowns_counted():
-    assert parse(case("logic_failures.log")) == {"checks": 1396, "failures": 3, "unknowns": 1, "cycles": 674}
+    assert parse(case("logic_failures.txt")) == {"checks": 1396, "failures": 3, "unknowns": 1, "cycles": 674}
 
 
 @pytest.mark.parametrize("name, message", [
-    ("logic_truncated.log", "no summary"),
-    ("logic_garbled.log", "not the testbench's"),
-    ("logic_cycle_bound.log", "not the testbench's"),
+    ("logic_truncated.txt", "no summary"),
+    ("logic_garbled.txt", "not the testbench's"),
+    ("logic_cycle_bound.txt", "not the testbench's"),
 ])
 def test_broken_logs_fail(name, message):
     with pytest.raises(LogicError, match=message):
@@ -40,21 +40,21 @@ def test_empty_log_fails():
 
 
 def test_summary_must_match_listed_failures():
-    text = case("logic_failures.log").replace("failures = 3", "failures = 2")
+    text = case("logic_failures.txt").replace("failures = 3", "failures = 2")
     with pytest.raises(LogicError, match="counts 2 failures and the log lists 3"):
         parse(text)
-    text = case("logic_pass.log").replace("failures = 0", "failures = 1")
+    text = case("logic_pass.txt").replace("failures = 0", "failures = 1")
     with pytest.raises(LogicError, match="counts 1 failures and the log lists 0"):
         parse(text)
 
 
 def test_more_unknowns_than_failures_fails():
     with pytest.raises(LogicError, match="unknowns"):
-        parse(case("logic_pass.log").replace("unknowns = 0", "unknowns = 1"))
+        parse(case("logic_pass.txt").replace("unknowns = 0", "unknowns = 1"))
 
 
 def test_two_summaries_fail():
-    text = case("logic_pass.log")
+    text = case("logic_pass.txt")
     summary = text.splitlines()[0]
     with pytest.raises(LogicError, match="2 summaries"):
         parse(summary + "\n" + text)
@@ -62,16 +62,16 @@ def test_two_summaries_fail():
 
 def test_missing_finish_fails():
     with pytest.raises(LogicError, match=re.escape("$finish")):
-        parse(case("logic_pass.log").splitlines()[0])
+        parse(case("logic_pass.txt").splitlines()[0])
 
 
 def test_no_checks_fails():
     with pytest.raises(LogicError, match="0 checks"):
-        parse(case("logic_pass.log").replace("checks = 1396", "checks = 0"))
+        parse(case("logic_pass.txt").replace("checks = 1396", "checks = 0"))
 
 
 def test_failure_after_summary_fails():
-    lines = case("logic_failures.log").splitlines()
+    lines = case("logic_failures.txt").splitlines()
     text = "\n".join(lines[1:4] + lines[:1] + lines[4:])
     with pytest.raises(LogicError, match="after the summary"):
         parse(text)
