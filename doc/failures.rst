@@ -390,8 +390,11 @@ The first planted fault for the model could not be caught
    quantizer, which forces D for the step, was crossed too. D then followed the input,
    the packet was empty, and the model bench stopped with an error, which is no catch.
    Two slips in integrator 2's amplifier (PMOS cascode gates on VBP, NMOS cascode gates
-   on VBN) took its gain from 58.2 dB to 50.9 and 39.9 dB at tt, which the loop does not
-   feel (the loop equations lose under 1 dB with a leak of 2% in integrator 1). The
+   on VBN) took its gain from 58.2 dB to 50.9 and 39.9 dB at tt (the model bench's
+   amplifier deck on patched copies of the schematic), which the loop does not feel: the
+   ideal loop equations (``kavnotch.loop.run_ideal``, 2^14 points, peak over -12 to -2
+   dBFS) lose 0.5 dB of peak SNDR with a leak of 2% in integrator 1, and 2.3 dB with a
+   leak of 10% in integrator 2. Neither slip was kept as a fault. The
    planted fault crosses Cq2 instead, which the step run does not use, and the model then
    reads 22.7 dB at tt.
 

@@ -126,7 +126,7 @@ the draws and the bootstrap's stress goal. The same list holds the project's own
 items, among them the CI time, the reset hold at the slow corners, the floating nodes in
 power-down, the quantizer's memory and the gap between the transistors' long tone and the
 model's spread. OTA 1's DC gain stays under the plan's 60 dB (49.7 to 55.5 dB in the model's
-block runs), and the model with that gain curve reads a peak SNDR of 58.2 to 58.9 dB and
+block runs of that CI run), and the model with that gain curve reads a peak SNDR of 58.2 to 58.9 dB and
 an IM3 of -81.6 dBc at worst. doc/failures.rst keeps the design failures.
 
 The `tone` bench's 608-point figure follows the bit pattern of the 1-bit loop, so it
