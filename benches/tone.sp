@@ -1,7 +1,6 @@
-* kavnotch_sdm tone: -6 dBFS at fs/152 (194.28 kHz), 608 points (by default) after 128 settling cycles
-* The sequencer runs as RTL through d_cosim behind kit output buffers. A 20-cycle ss_cold timing run
-* of the first cut at trtol=1 took 48 s that way (about 2.3 s a cycle) and 131 s with its netlist;
-* 800 cycles here with the default record.
+* kavnotch_sdm tone: -6 dBFS at fs/152 (194.28 kHz), 1216 points (by default) after 64 settling cycles
+* The sequencer runs as RTL through d_cosim behind kit output buffers. The co-simulation makes ngspice
+* cut trtol to 1, so xtrtol restores the default of 7, and KLU solves the matrix.
 .include cells/kavnotch_sdm.spice
 .include cells/sequencer_cosim.spice
 
@@ -9,8 +8,8 @@
 .param trelease = {5*tclk}
 .param ftone = {29.53125e6/152}
 .param vpeak = {vref*10**(-6/20)}
-* points in the SNDR record after 128 settling cycles; make tone-long sets 2432
-.param record = 608
+* points in the SNDR record after 64 settling cycles; make tone-long sets 2432
+.param record = 1216
 
 * The supply ramps up with PD high, so the operating point is that of the unpowered macro.
 VDD vdd 0 PWL(0 0 10n {vdd})
@@ -35,9 +34,11 @@ XDUT vinp vinn vrefp vrefn clk pd dout valid vdd vss kavnotch_sdm
 CDOUT dout 0 50f
 CVALID valid 0 50f
 
-.tran 0.5n {(record+192)*tclk}
+.option klu
+.tran 0.5n {(record+128)*tclk}
 
 .control
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(pd) v(dout) v(valid)

@@ -1,8 +1,11 @@
 """Figures of the modulator from its simulated records."""
 
+from dataclasses import dataclass
+
 import numpy as np
 
 SINC_TAPS = 64
+MIN_NOISE_BINS = 8
 
 
 class RecordError(ValueError):
@@ -33,12 +36,19 @@ def sinc2_value(bits, taps=SINC_TAPS):
     return float(np.dot(b[-kernel.size:], kernel[::-1]))
 
 
-def sndr_db(record, fs, f_tone, band, settle=0):
+@dataclass(frozen=True)
+class ToneSndr:
+    db: float
+    noise_bins: int
+
+
+def tone_sndr(record, fs, f_tone, band, settle=0):
     """SNDR of a coherent tone in a bit stream or sampled record, Hann window.
 
     The tone must fall on a bin. Its power is taken from the three bins of the Hann main
-    lobe, DC from bins 0 and 1, and the noise from the other bins up to `band`. We scale the
-    mean noise bin to the whole band because a short record leaves only a few bins to read.
+    lobe, and the noise is summed over the other bins up to `band`, clear of DC's lobe
+    (bins 0 and 1). A short record leaves few noise bins, and under MIN_NOISE_BINS the
+    figure is refused.
     """
     b = np.asarray(record, dtype=float)
     if b.ndim != 1 or not np.all(np.isfinite(b)):
@@ -53,14 +63,21 @@ def sndr_db(record, fs, f_tone, band, settle=0):
         raise RecordError(f"tone at {f_tone:g} Hz is not on a bin of a {n}-point record")
     k_band = int(np.floor(band * n / fs + 1e-9))
     noise_bins = [k for k in range(2, k_band + 1) if abs(k - k_tone) > 1]
-    if k_tone < 3 or k_tone > k_band or len(noise_bins) < 2:
-        raise RecordError(f"a {n}-point record leaves too few bins for the tone and the band")
+    if k_tone < 3 or k_tone > k_band or len(noise_bins) < MIN_NOISE_BINS:
+        raise RecordError(f"a {n}-point record leaves {len(noise_bins)} noise bins in the band "
+                          f"beside the tone, at least {MIN_NOISE_BINS} are needed")
 
     window = 0.5 - 0.5 * np.cos(2.0 * np.pi * np.arange(n) / n)
     power = np.abs(np.fft.rfft(b * window)) ** 2
     signal = power[k_tone - 1:k_tone + 2].sum()
-    noise = power[noise_bins].mean() * k_band
-    return float(10.0 * np.log10(signal / noise))
+    noise = power[noise_bins].sum()
+    if noise <= 0.0:
+        raise RecordError("the record holds no noise in the band")
+    return ToneSndr(db=float(10.0 * np.log10(signal / noise)), noise_bins=len(noise_bins))
+
+
+def sndr_db(record, fs, f_tone, band, settle=0):
+    return tone_sndr(record, fs, f_tone, band, settle).db
 
 
 def valid_margin(t_valid, settled):

@@ -2,8 +2,9 @@
 
 The transistor record is one start state of a tonal 1-bit loop, so it is read against the
 median and spread of the model over seeded start states, as is the ideal loop. Both the tone
-bench's estimator (Hann window, mean noise bin scaled to the band) and the model's (4-term
-Blackman-Harris, noise bins summed) are printed.
+bench's estimator (Hann window) and the model's (4-term Blackman-Harris) are printed, each
+with the noise summed over its bins in the band. The second needs a record of 2432 points or
+more.
 
     python3 scripts/tone_compare.py RUN_FOLDER PARAMETERS_JSON [--vdd 1.2] [--draws 50] [--missing-ok]
 """
@@ -53,7 +54,7 @@ def main():
 
     print(f"{points}-point record after {tone_post.SETTLE} settling cycles, "
           f"{args.draws} start states for the model and the ideal loop")
-    for index, name in enumerate(("Hann, mean noise bin", "Blackman-Harris, noise summed")):
+    for index, name in enumerate(("Hann", "Blackman-Harris")):
         measured = transistors[index][0]
         print(f"{name}: transistors {measured:.2f} dB; "
               f"model median {np.median(fitted[index]):.2f} dB, sd {fitted[index].std():.2f} dB, "

@@ -2,7 +2,7 @@
 
 The tone sits on a bin of a coherent record, so the loop's quantization error is tonal and
 the figure depends on the exact bit pattern. We run the loop from seeded random states on the
-bench's input and print how the 608-point figure scatters, to read a transistor run against.
+bench's input and print how its figure scatters at the bench's length, to read a transistor run against.
 """
 
 import argparse

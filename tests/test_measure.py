@@ -13,6 +13,7 @@ from kavnotch.measure import (
     settled_before,
     sinc2_value,
     sndr_db,
+    tone_sndr,
     valid_margin,
 )
 from kavnotch.records import read_table
@@ -62,10 +63,33 @@ def test_sndr_of_tone_in_known_noise():
     sigma = 0.05
     record = amplitude * np.sin(2 * np.pi * k_tone * np.arange(n) / n + 0.3)
     record += rng.normal(0.0, sigma, n)
-    k_band = int(np.floor(BAND * n / FS))
-    expected = 10 * np.log10((amplitude**2 / 2) / (sigma**2 * 2 * k_band / n))
-    measured = sndr_db(record, FS, k_tone * FS / n, BAND)
-    assert measured == pytest.approx(expected, abs=0.5)
+    measured = tone_sndr(record, FS, k_tone * FS / n, BAND)
+    expected = 10 * np.log10((amplitude**2 / 2) / (sigma**2 * 2 * measured.noise_bins / n))
+    assert measured.noise_bins == int(np.floor(BAND * n / FS)) - 4
+    assert measured.db == pytest.approx(expected, abs=0.5)
+
+
+def test_sndr_sums_in_band_tones_at_the_bench_length():
+    # 1216 points put the tone on bin 8 and leave bins 2 to 6 and 10 to 15 for the noise, so
+    # tones on bins 4 and 12 keep their whole Hann lobes among the noise bins
+    n = 1216
+    m = np.arange(n)
+    record = 0.5 * np.cos(2 * np.pi * 8 * m / n + 0.4)
+    record += 0.004 * np.cos(2 * np.pi * 4 * m / n + 1.1) + 0.002 * np.cos(2 * np.pi * 12 * m / n)
+    measured = tone_sndr(record, FS, 8 * FS / n, BAND)
+    assert measured.noise_bins == 11
+    assert measured.db == pytest.approx(10 * np.log10(0.5**2 / (0.004**2 + 0.002**2)), abs=0.01)
+
+
+def test_sndr_of_white_noise_at_the_bench_length():
+    n = 1216
+    rng = np.random.default_rng(3)
+    sigma = 0.01
+    tone = 0.5 * np.sin(2 * np.pi * 8 * np.arange(n) / n)
+    ratios = [10 ** (-tone_sndr(tone + rng.normal(0.0, sigma, n), FS, 8 * FS / n, BAND).db / 10)
+              for _ in range(400)]
+    expected = 10 * np.log10((0.5**2 / 2) / (sigma**2 * 2 * 11 / n))
+    assert -10 * np.log10(np.mean(ratios)) == pytest.approx(expected, abs=0.5)
 
 
 def test_sndr_drops_by_six_db_for_twice_the_noise():
@@ -78,26 +102,15 @@ def test_sndr_drops_by_six_db_for_twice_the_noise():
     assert first - second == pytest.approx(6.02, abs=0.5)
 
 
-def test_sndr_of_short_ideal_record_matches_a_long_one():
-    # mean over 16 phases at the tone bench's length against one 2^16-point record
-    def ideal(n, k_tone, phase):
-        u = 10 ** (-6 / 20) * np.sin(2 * np.pi * k_tone / n * np.arange(n + 128) + phase)
-        return sndr_db(loop.run_ideal(u), FS, k_tone * FS / n, BAND, settle=128)
-
-    long_record = ideal(2**16, 431, 0.0)
-    short = [ideal(608, 4, phase) for phase in np.linspace(0, 2 * np.pi, 16, endpoint=False)]
-    assert np.mean(short) == pytest.approx(long_record, abs=1.0)
-
-
 def test_sndr_refuses_an_off_bin_tone():
     with pytest.raises(RecordError, match="not on a bin"):
-        sndr_db(np.ones(608), FS, 194.0e3, BAND)
+        sndr_db(np.ones(1216), FS, 194.0e3, BAND)
 
 
-def test_sndr_refuses_a_truncated_record():
+def test_sndr_refuses_a_record_with_too_few_noise_bins():
     bits = loop.run_ideal(0.5 * np.sin(2 * np.pi * np.arange(608) / 152))
-    with pytest.raises(RecordError, match="too few bins"):
-        sndr_db(bits[:152], FS, FS / 152, BAND)
+    with pytest.raises(RecordError, match="608-point record leaves 3 noise bins"):
+        sndr_db(bits, FS, FS / 152, BAND)
 
 
 # wake-up edges
