@@ -35,7 +35,7 @@ CDOUT dout 0 50f
 CVALID valid 0 50f
 
 .option klu
-.tran 0.5n {(record+128)*tclk}
+.tran 1n {(record+128)*tclk}
 
 .control
 set xtrtol=7
