@@ -1,42 +1,65 @@
-"""The modulator deck, and the model's DC windows from the same start beside it.
+"""The modulator's decks side by side, and the model's DC windows from the same start.
 
-The macro's run (benches/modulator.sp, about 25 CPU-minutes a corner) and the model's block
-runs (about 3) go side by side. The model starts from zero states when reset ends, takes
-the same input, and its sinc2 values over the bench's two windows are compared with the
+The wake-up deck keeps the sequencer's netlist, while the DC deck and the small-input reset
+deck co-simulate its RTL. The model's block runs share a slot with the reset deck, so no more
+than three simulations run at once. The model starts from zero states when reset ends, takes
+the DC deck's input, and its sinc2 values over the two windows are compared with the
 transistors'.
 """
 
 import os
+import sys
 
 from benches import blocks, modulator_post
 from kavnotch import model
-from kavnotch.bench import finish_ngspice, main, start_ngspice
+from kavnotch.bench import finish_ngspice, main, simulate, start_ngspice
 from kavnotch.measure import sinc2_value
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SEED = 1
+COSIM = "cells/sequencer_cosim.spice"
 
 
-def deck(corner):
-    with open(os.path.join(ROOT, "benches", "modulator.sp")) as handle:
+def deck(name, corner):
+    """The bench's deck with the corner's header and netlist, and the project's paths made
+    absolute. The co-simulated sequencer names its RTL model under $ROOT, which only signoff's
+    own decks expand, so a copy with the path filled in goes into the run folder."""
+    with open(os.path.join(ROOT, "benches", name + ".sp")) as handle:
         lines = handle.read().splitlines()
     body = []
     for line in lines[1:]:
         if line.lower().startswith(".include "):
-            line = ".include " + os.path.join(ROOT, line.split(None, 1)[1])
-        body.append(line.replace("set wr_singlescale", "set num_threads=1\nset wr_singlescale"))
+            path = line.split(None, 1)[1]
+            if path == COSIM:
+                with open(os.path.join(ROOT, COSIM)) as handle:
+                    text = handle.read().replace("$ROOT", ROOT)
+                path = os.path.join(corner.directory, os.path.basename(COSIM))
+                with open(path, "w") as handle:
+                    handle.write(text)
+            else:
+                path = os.path.join(ROOT, path)
+            line = ".include " + path
+        body.append(line)
     return "\n".join([lines[0], f".include {corner.header}", f".include {corner.netlist}"] + body) + "\n"
 
 
 def measure():
     corner = blocks.corner_from_environment()
-    process = start_ngspice(corner.directory, "modulator", deck(corner))
+    started = {name: start_ngspice(corner.directory, name, deck(name, corner))
+               for name in ("modulator_wakeup", "modulator_dc")}
     try:
         params, figures = blocks.parameters(corner)
+        seconds = {"modulator_reset": simulate(corner.directory, "modulator_reset",
+                                               deck("modulator_reset", corner))}
+        for name, process in started.items():
+            seconds[name] = finish_ngspice(process, corner.directory, name)
     except BaseException:
-        process.kill()
+        for process in started.values():
+            if process.poll() is None:
+                process.kill()
         raise
-    finish_ngspice(process, corner.directory, "modulator")
+    for name, value in seconds.items():
+        print(f"{name}: ngspice took {value:.1f} s of CPU", file=sys.stderr)
 
     values = modulator_post.measure()
     windows = modulator_post.windows(corner.vdd)

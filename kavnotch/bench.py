@@ -1,7 +1,6 @@
 """Shared steps of the bench post scripts."""
 
 import os
-import resource
 import subprocess
 import sys
 
@@ -52,20 +51,23 @@ def start_ngspice(directory, name, text):
 
 
 def finish_ngspice(process, directory, name):
-    """Wait for a run; its exit status and any error line in its log fail it."""
-    if process.wait() != 0:
+    """Wait for a run and return the CPU seconds that it took; its exit status and any error
+    line in its log fail it."""
+    # wait4 reaps this run alone, so runs side by side each get their own CPU time
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    if process.returncode != 0:
         raise RecordError(f"ngspice exited with {process.returncode}, see {name}.log")
     with open(os.path.join(directory, name + ".log")) as log:
         for line in log:
             if "error" in line.lower() or "timestep too small" in line.lower():
                 raise RecordError(f"ngspice reported: {line.strip()}")
+    return usage.ru_utime
 
 
 def simulate(directory, name, text):
     """Run one deck to its end; returns the CPU seconds that it took."""
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    finish_ngspice(start_ngspice(directory, name, text), directory, name)
-    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    return finish_ngspice(start_ngspice(directory, name, text), directory, name)
 
 
 def report(figures):

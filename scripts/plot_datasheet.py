@@ -210,7 +210,7 @@ WAKEUP_COLUMNS = ["time", "v(pd)", "v(valid)", "v(xdut.vbn)", "v(xdut.v1p)", "v(
 
 def plot_wakeup(args):
     label, folder = args.run
-    w = read_table(os.path.join(folder, "modulator.dat"), WAKEUP_COLUMNS)
+    w = read_table(os.path.join(folder, "modulator_wakeup.dat"), WAKEUP_COLUMNS)
     t = w["time"]
     delay, t_release = release_to_rise(t, w["v(pd)"], w["v(valid)"], 0.5 * args.vdd)
     period = 1.0 / loop.FS_HZ
@@ -252,7 +252,7 @@ def main():
         if runs == "many":
             sub.add_argument("runs", nargs="+", type=run_folder, help="model runs, [LABEL=]FOLDER with parameters.json")
         else:
-            sub.add_argument("run", type=run_folder, help="[LABEL=]FOLDER with parameters.json, or modulator.dat for wakeup")
+            sub.add_argument("run", type=run_folder, help="[LABEL=]FOLDER with parameters.json, or modulator_wakeup.dat for wakeup")
         sub.add_argument("-o", "--output", required=True)
         sub.add_argument("--missing-ok", action="store_true",
                          help="let fields missing from an older parameters.json keep their defaults")

@@ -1,12 +1,16 @@
-* kavnotch_sdm modulator: wake-up, then 128 cycles at +0.25 FS and 128 at -0.25 FS
-* 20-cycle ss_cold timing run of the first cut, at trtol=1: 131 s, about 6 s a cycle. This design
-* at the default trtol took 29 to 32 minutes a corner in a whole signoff run; 330 cycles here
+* kavnotch_sdm modulator DC windows: 128 cycles at +0.25 FS and 128 at -0.25 FS, sequencer in RTL
+* No figure of this deck needs the sequencer's transistors, so its RTL runs through d_cosim. VALID
+* rises 54.5 cycles in and the first window ends at the CLK fall of cycle 182. The input steps at
+* cycle 184, and the second window starts 8 cycles later to let the loop settle. It ends at the
+* fall of cycle 319, and the OTA input common mode is read over the 16 CLK rises up to 320.5.
 .include cells/kavnotch_sdm.spice
-.include build/sequencer/sequencer.spice
+.include cells/sequencer_cosim.spice
+
+.option klu
 
 .param tclk = {1/29.53125e6}
 .param trelease = {5*tclk}
-.param tstep = {190*tclk}
+.param tstep = {184*tclk}
 .param vdiff = {0.25*vref}
 
 * The supply ramps up with PD high, so the operating point is that of the unpowered macro.
@@ -35,16 +39,18 @@ XDUT vinp vinn vrefp vrefn clk pd dout valid vdd vss kavnotch_sdm
 CDOUT dout 0 50f
 CVALID valid 0 50f
 
-.tran 0.5n {330*tclk}
+.tran 0.5n {321*tclk}
 
 .control
+set num_threads=1
+* d_cosim cuts trtol to 1 unless told otherwise
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(pd) v(dout) v(valid) i(vdd) v(xdut.vbn) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
-+ v(xdut.xint1.sump) v(xdut.xint1.sumn) v(xdut.xint2.sump) v(xdut.xint2.sumn) v(xdut.vcm)
+save v(clk) v(pd) v(dout) v(valid) v(xdut.rst) v(xdut.xint1.sump) v(xdut.xint1.sumn)
++ v(xdut.xint2.sump) v(xdut.xint2.sumn) v(xdut.vcm)
 run
-wrdata modulator.dat v(clk) v(pd) v(dout) v(valid) i(vdd) v(xdut.vbn) v(xdut.v1p) v(xdut.v1n)
-+ v(xdut.v2p) v(xdut.v2n) v(xdut.xint1.sump) v(xdut.xint1.sumn) v(xdut.xint2.sump) v(xdut.xint2.sumn)
-+ v(xdut.vcm)
+wrdata modulator_dc.dat v(clk) v(pd) v(dout) v(valid) v(xdut.rst) v(xdut.xint1.sump)
++ v(xdut.xint1.sumn) v(xdut.xint2.sump) v(xdut.xint2.sumn) v(xdut.vcm)
 .endc
 .end
