@@ -1,7 +1,7 @@
 """The modulator's decks side by side, and the model's DC windows from the same start.
 
-The wake-up deck keeps the sequencer's netlist, while the DC deck and the small-input reset
-deck co-simulate its RTL. The model's block runs share a slot with the reset deck, so no more
+The wake-up deck and the DC deck keep the sequencer's netlist, while the small-input reset
+deck co-simulates its RTL. The model's block runs share a slot with the reset deck, so no more
 than three simulations run at once. The model starts from zero states when reset ends, takes
 the DC deck's input, and its sinc2 values over the two windows are compared with the
 transistors'.

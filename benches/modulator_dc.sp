@@ -1,16 +1,15 @@
-* kavnotch_sdm modulator DC windows: 128 cycles at +0.25 FS and 128 at -0.25 FS, sequencer in RTL
-* No figure of this deck needs the sequencer's transistors, so its RTL runs through d_cosim. VALID
-* rises 54.5 cycles in and the first window ends at the CLK fall of cycle 182. The input steps at
-* cycle 184, and the second window starts 8 cycles later to let the loop settle. It ends at the
-* fall of cycle 319, and the OTA input common mode is read over the 16 CLK rises up to 320.5.
+* kavnotch_sdm modulator DC windows: 128 cycles at +0.25 FS and 128 at -0.25 FS, sequencer netlist
+* VALID rises 54.5 cycles in and the first window ends at the CLK fall of cycle 182. The input
+* steps at cycle 190, and the second window starts 8 cycles later and ends at the fall of 325.
+* With the RTL co-simulated (xtrtol=7 and KLU) or the step at cycle 184, dc_transfer and the
+* model's agreement at tt moved by two to four sinc2 steps of 0.049 %FS, more than a tenth of
+* their margins, so this deck keeps the netlist, the default trtol and the 330 cycles.
 .include cells/kavnotch_sdm.spice
-.include cells/sequencer_cosim.spice
-
-.option klu
+.include build/sequencer/sequencer.spice
 
 .param tclk = {1/29.53125e6}
 .param trelease = {5*tclk}
-.param tstep = {184*tclk}
+.param tstep = {190*tclk}
 .param vdiff = {0.25*vref}
 
 * The supply ramps up with PD high, so the operating point is that of the unpowered macro.
@@ -39,12 +38,10 @@ XDUT vinp vinn vrefp vrefn clk pd dout valid vdd vss kavnotch_sdm
 CDOUT dout 0 50f
 CVALID valid 0 50f
 
-.tran 0.5n {321*tclk}
+.tran 0.5n {330*tclk}
 
 .control
 set num_threads=1
-* d_cosim cuts trtol to 1 unless told otherwise
-set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(pd) v(dout) v(valid) v(xdut.rst) v(xdut.xint1.sump) v(xdut.xint1.sumn)

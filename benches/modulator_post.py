@@ -18,7 +18,7 @@ PERIOD = 1.0 / CLOCK_HZ
 
 # the DC deck's input and timing, in cycles
 INPUT_FS = 0.25
-STEP_CYCLE = 184
+STEP_CYCLE = 190
 SECOND_WINDOW_DELAY = 8
 WINDOW = 128
 

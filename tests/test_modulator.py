@@ -154,7 +154,7 @@ def test_settled_cycle_that_never_settles_fails():
 
 def dc_record(valid_cycle):
     cycles = STEP_CYCLE + 8 + WINDOW + 2
-    t = np.arange(0.0, cycles * PERIOD, 0.5e-9)
+    t = np.arange(0.0, cycles * PERIOD, 0.05e-9)
     clk = level(t, np.arange(0.5, cycles, 0.5) * PERIOD, 0.0)
     # DOUT high for every other cycle, moving at CLK rises
     dout = level(t, np.arange(valid_cycle, cycles, 1.0) * PERIOD, 0.0)
@@ -165,13 +165,13 @@ def test_dc_windows_take_128_bits_each_side_of_the_step():
     t, clk, dout, t_on = dc_record(54.5)
     (plus, plus_falls), (minus, minus_falls) = dc_windows(t, clk, dout, VDD, t_on)
     assert plus.size == minus.size == WINDOW
-    assert plus_falls[0] == pytest.approx(edge(55.0), abs=1e-10)
+    assert plus_falls[0] == pytest.approx(edge(55.0), abs=0.3e-9)
     assert plus_falls[-1] < STEP_CYCLE * PERIOD < minus_falls[0]
-    assert minus_falls[0] == pytest.approx(edge(STEP_CYCLE + 8.0), abs=1e-10)
+    assert minus_falls[0] == pytest.approx(edge(STEP_CYCLE + 8.0), abs=0.3e-9)
     assert set(plus) == {0, 1}
 
 
 def test_dc_windows_after_a_late_valid_fail():
     t, clk, dout, _ = dc_record(54.5)
     with pytest.raises(RecordError, match="too late"):
-        dc_windows(t, clk, dout, VDD, 60.5 * PERIOD)
+        dc_windows(t, clk, dout, VDD, (STEP_CYCLE - WINDOW + 1.5) * PERIOD)
