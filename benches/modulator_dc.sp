@@ -1,6 +1,9 @@
-* kavnotch_sdm modulator: wake-up, then 128 cycles at +0.25 FS and 128 at -0.25 FS
-* 20-cycle ss_cold timing run of the first cut, at trtol=1: 131 s, about 6 s a cycle. This design
-* at the default trtol took 29 to 32 minutes a corner in a whole signoff run; 330 cycles here
+* kavnotch_sdm modulator DC windows: 128 cycles at +0.25 FS and 128 at -0.25 FS, sequencer netlist
+* VALID rises 54.5 cycles in and the first window ends at the CLK fall of cycle 182. The input
+* steps at cycle 190, and the second window starts 8 cycles later and ends at the fall of 325.
+* With the RTL co-simulated (xtrtol=7 and KLU) or the step at cycle 184, dc_transfer and the
+* model's agreement at tt moved by two to four sinc2 steps of 0.049 %FS, more than a tenth of
+* their margins, so this deck keeps the netlist, the default trtol and the 330 cycles.
 .include cells/kavnotch_sdm.spice
 .include build/sequencer/sequencer.spice
 
@@ -38,13 +41,13 @@ CVALID valid 0 50f
 .tran 0.5n {330*tclk}
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(pd) v(dout) v(valid) i(vdd) v(xdut.vbn) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
-+ v(xdut.xint1.sump) v(xdut.xint1.sumn) v(xdut.xint2.sump) v(xdut.xint2.sumn) v(xdut.vcm)
+save v(clk) v(pd) v(dout) v(valid) v(xdut.rst) v(xdut.xint1.sump) v(xdut.xint1.sumn)
++ v(xdut.xint2.sump) v(xdut.xint2.sumn) v(xdut.vcm)
 run
-wrdata modulator.dat v(clk) v(pd) v(dout) v(valid) i(vdd) v(xdut.vbn) v(xdut.v1p) v(xdut.v1n)
-+ v(xdut.v2p) v(xdut.v2n) v(xdut.xint1.sump) v(xdut.xint1.sumn) v(xdut.xint2.sump) v(xdut.xint2.sumn)
-+ v(xdut.vcm)
+wrdata modulator_dc.dat v(clk) v(pd) v(dout) v(valid) v(xdut.rst) v(xdut.xint1.sump)
++ v(xdut.xint1.sumn) v(xdut.xint2.sump) v(xdut.xint2.sumn) v(xdut.vcm)
 .endc
 .end
