@@ -31,7 +31,11 @@ Integrator 1 was not held in reset
    ss_cold, while the DAC kept moving a packet every cycle, so v1 swung between -0.30 and
    +0.17 V during the 48 reset cycles at ss_cold. The reset switches sit on RSTX, the
    booster's phase 2 while RST is high, with 0.5 um partners on PD that give the summing
-   nodes a DC path in power-down.
+   nodes a DC path in power-down. The reset still does not hold in the first cycles after
+   release: with a +0.02 FS input, where each DAC packet is near full scale, integrator 1
+   reached 37.4 mV at ss_cold in cycles 8 to 11.5, before the bias settled, and stayed
+   within 0.16 mV from cycle 20 on (``signoff sim`` of ``modulator`` on ee3b87b). The
+   ``reset_max`` row is open.
 
 Integrator 1 took 15 ns to settle at tt
    A small cascode current, chosen for gain, starved one output while it slewed. The
@@ -346,25 +350,56 @@ The tone bench drove -12 dBFS
    against an ideal loop at -6 dBFS. It now drives 0.25 V differential peak.
 
 Co-simulated runs were 1.4 times slower
-   Any XSPICE device makes ngspice cut trtol to 1. The tone bench keeps that, because it
-   sets no xtrtol, so it runs with the smaller time steps.
+   Any XSPICE device makes ngspice cut trtol to 1, and the tone bench set no xtrtol, so
+   it ran with the smaller time steps. At 1216 points that setting did not finish within
+   the bench's 60 minutes at tt. The bench now sets ``xtrtol=7`` and KLU, and its 1216-point
+   run took 1632 s of CPU at tt (``signoff sim`` on 969865d).
 
 The tone figure moved 4.7 dB with the tolerance
    On 9bd13ea ``tone`` read 47.86 dB at tt at the default reltol in CI and 52.53 dB at
    reltol = 1e-4 (``make tone-tolerance``). A fit of the three loop equations to a
    diagnostic copy of the bench at tt on the same commit left residuals of 2.4e-5,
-   9.5e-6 and 1.1e-5 of full scale rms for integrator 1, integrator 2 and the quantizer
-   input, each more than 40 dB under the measured in-band noise, with the coefficients
-   within 1.7% of the design. The tolerance therefore changes which bit pattern the
-   loop falls into, and the 608-point figure, with three noise bins in the band, follows
-   the pattern tones by several dB (``scripts/tone_spread.py``). On 884390b, with the
-   10 um fingers and the buffered quantizer drivers, the bench read 50.16 dB (``signoff
-   sim`` at tt). The move between tolerances stays listed until the model accounts for
-   the spread.
+   9.5e-6 and 1.1e-5 of full scale rms, each more than 40 dB under the measured in-band
+   noise. The 608-point record held the tone on bin 4 of 7 in-band bins and three noise
+   bins, and its estimator scaled their mean to the band. With the noise summed over
+   those bins the CI record of 884390b reads 53.8 dB instead of 50.16 dB.
+   A single record of this 1-bit loop spreads widely with its start state, so the
+   bench now takes 1216 points, sums the noise over the 11 bins beside the tone's lobe
+   and prints the ideal loop's median and spread over 50 start states on the same input.
+   On 969865d it read 56.80 dB at tt with a 1 ns maximum step and 53.75 dB with 0.5 ns,
+   against an ideal median of 56.86 dB and a standard deviation of 3.49 dB. The long
+   records of the review of the drawn landing (2432 points, xtrtol = 7 and KLU) read
+   58.84 and 55.93 dB at tt at tone phases of 0 and 90 degrees and 54.42 dB at ss_cold,
+   the 82nd, 40th and 18th percentiles of the ideal loop's spread, and ``make tone-long``
+   read 58.30 dB on a8a0fc3. None of these runs shows a loss beyond the loop's own spread.
 
 A 370-MOS run took 7.3 s a cycle
    ngspice caps its internal step at the ``.tran`` step when no maximum step is given.
-   The long benches use a 0.5 ns step.
+   The long benches use a 0.5 ns step, and ``tone`` 1 ns. A 128-cycle copy of ``tone``
+   at tt took 216 s of CPU with 0.5 ns and 162 s with 1 ns, with 14133 accepted time
+   points and 89% of the time in device evaluation.
+
+The stf fit ran while the macro woke up
+   The bench fitted cycles 4 to 16 after PD fell, while the bias settles 322 to 457 ns
+   and the output common modes 0.46 to 0.97 us after release. Started at cycle 40 the
+   fit read an offset of -0.033 %FS at tt instead of +0.275 %FS, so the systematic
+   offset that had been laid on the layout is this start-up. A first cut that starts each
+   run from an operating point with PD low and the integrators in reset, holds the
+   common-mode loops and the booster plates at their equilibrium for the operating point
+   only, and fits 16 cycles read an offset of -0.007 %FS at tt in 25 s of CPU. It failed
+   its own leak check at tt (p1 = 1.00016, 1.8 standard errors above 1), and at ss_cold the
+   common modes were still 19.7 and 9.8 mV off at cycle 4, falling to 0.48 V at the
+   first clock edges. It is not in this design. KLU failed that operating point with a
+   singular matrix at a PSP noise node.
+
+The modulator's DC figures moved by whole sinc2 steps
+   With the co-simulated sequencer, xtrtol = 7 and KLU in the DC deck, ``dc_transfer``
+   moved from 0.2441 to 0.1465 %FS and ``model_agreement`` from 0.0977 to 0.2930 %FS at
+   tt (``signoff sim`` on ee3b87b). The same deck with its step six cycles earlier and
+   nothing else changed moved them as far. Each figure is a sinc2 value of 128 bits and
+   moves in steps of 0.049 %FS, which is more than a tenth of either margin, so the DC
+   deck keeps the sequencer netlist and the default trtol.
+
 
 Model
 -----
