@@ -66,7 +66,7 @@ tone-tolerance: all
 	signoff sim $(CONFIG) tone --corner tt
 	signoff sim corners/tone_reltol.toml tone --corner tt
 
-# The tone bench with 2560 cycles after VALID at tt, for the comparison with the model (outside CI)
+# The tone bench with 2496 cycles after VALID at tt, for the comparison with the model (outside CI)
 tone-long: all
 	signoff sim corners/tone_long.toml tone --corner tt --at record=2432
 

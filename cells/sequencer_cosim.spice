@@ -1,4 +1,4 @@
-* sequencer with its RTL co-simulated in Icarus (make cosim), for the tone bench only
+* sequencer with its RTL co-simulated in Icarus (make cosim), for the tone bench and the modulator's reset deck
 * Any A device makes ngspice cut trtol to 1, so a bench that wants its usual time steps runs
 * "set xtrtol=7" before its analysis. Only one d_cosim instance can run in a deck.
 

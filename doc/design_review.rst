@@ -184,8 +184,9 @@ are those of the results table in the README, unless the entry names another run
        the macro benches ran at trtol = 1.
      - medium
      - The GATE pull-down ends on the bottom plate, the bottom plate is tied to VIN on
-       P1D and held with the cascode node until P1DL. The macro benches run at the
-       default trtol.
+       P1D and held with the cascode node until P1DL. The macro benches without an
+       XSPICE device run at the default trtol. ``tone`` ran at trtol = 1 until it set
+       ``xtrtol=7`` (969865d), and the reset deck of ``modulator`` sets it too.
      - ``bootstrap`` at every corner; the bench minutes of the README
    * - L5
      - ``valid_after_settle`` read -67 ns at ss_cold: integrator 2's output common mode
@@ -235,4 +236,86 @@ are those of the results table in the README, unless the entry names another run
        largest differential output of integrator 1 during reset reads 1.2, 11.0, 24.5 and
        0.48 mV at tt, ss_cold, ss_hot and ff_hot in the clean-clone CI run of 7afdb96.
      - ``modulator`` prints ``reset_v1_max_mv`` and ``reset_v2_max_mv``, the largest
-       differential output 0.5 ns before each clock edge during reset
+       differential output 0.5 ns before each clock edge during reset. This case is
+       not closed: see D3.
+
+Review of the drawn landing
+---------------------------
+
+The landed benches, the layout script and the pending list were read again with a
+clean clone's CI run of df16c75, and the ``stf`` and ``tone`` benches were rerun outside
+CI. The cases below were taken up in the third pass. D5 to D7 are circuit and layout
+repairs and belong to the next pass.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - D1
+     - ``stf`` fitted cycles 4 to 16 after PD fell, while the bias and the output
+       common modes still moved. Started at cycle 40 the offset read -0.033 %FS at tt
+       instead of +0.275 %FS, and the 8-cycle fit read leaks above 1.
+     - high
+     - Not in this design. A first cut on the branch stf-settled starts each run from an
+       operating point with PD low and the integrators in reset, checks VBN, both common
+       modes and P2X at the first of 16 fitted cycles, and fails on a leak above 1 by
+       more than its standard error. It met its checks at ss_cold and ss_hot and stopped
+       on p1 = 1.00016 at tt and 1.00007 at ff_hot.
+     - ``signoff sim`` of ``stf`` at the four corners on a8eda47 (pending
+       ``stf-settled-fit``)
+   * - D2
+     - The 608-point ``tone`` record left three noise bins, scaled their mean to the
+       band, and could not resolve the 48 dB limit against a spread of 4.5 dB.
+     - high
+     - The record is 1216 points, the noise is summed over the 11 bins beside the tone's
+       lobe (``noise_bins``), and the bench prints the ideal loop's median and standard
+       deviation over 50 start states and ``loss_db``. The estimator's tests read a known
+       in-band noise back and refuse a 608-point record.
+     - ``tone`` at tt (56.80 dB, ideal median 56.86 dB, sd 3.49 dB, ``signoff sim`` on
+       969865d); ``tests/test_measure.py``
+   * - D3
+     - The reset did not hold integrator 1 at the slow corners, and the bench's +0.25 FS
+       input was not the worst case.
+     - medium
+     - ``modulator`` runs a +0.02 FS case as well and prints ``reset_max_mv``, judged by
+       the project's row ``reset_max`` (at most 5 mV at every corner). It reads 37.4 mV
+       at ss_cold, in the start-up cycles before the bias settles. The circuit repair is
+       the next pass's.
+     - ``modulator`` at every corner (pending ``reset_max``)
+   * - D4
+     - CI took 68 minutes and 289 CPU-minutes. ``tone`` ran at trtol = 1 and
+       ``modulator`` ran the sequencer netlist for 330 cycles.
+     - high
+     - ``tone`` sets xtrtol = 7 with KLU and a 1 ns step (1632 s of CPU for 1216 points at
+       tt). ``modulator`` runs a wake-up deck with the sequencer netlist, the DC deck
+       and a co-simulated reset deck side by side. The DC deck keeps the netlist and the
+       default trtol, because its sinc2 figures move by whole steps of 0.049 %FS with any
+       change (doc/failures.rst). The C22 fault aims at the suppression at the four
+       corners without draws.
+     - the CI run named in the README (pending ``bench-time``)
+   * - D5
+     - The StrongARM's reset charge lands on the floating summing node.
+     - medium
+     - Next pass.
+     - pending ``quantizer-memory``
+   * - D6
+     - Integrator 2's charge transfer is short at ss_cold (c1 -1.6% of tt).
+     - medium
+     - Next pass.
+     - ``stf`` at every corner
+   * - D7
+     - The drawn integrator 1 is not symmetric about its differential axis.
+     - medium
+     - Next pass.
+     - ``integrator1.toml``
+   * - D8
+     - The documents said more than the runs.
+     - low
+     - The README says that the crossings ran the eight rows of the shortest benches,
+       L4 says which benches run at which trtol, and L9 points at D3.
+     - reading

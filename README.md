@@ -129,13 +129,19 @@ model's spread. OTA 1's DC gain stays under the plan's 60 dB (49.7 to 55.5 dB in
 block runs of that CI run), and the model with that gain curve reads a peak SNDR of 58.2 to 58.9 dB and
 an IM3 of -81.6 dBc at worst. doc/failures.rst keeps the design failures.
 
-The `tone` bench's 608-point figure follows the bit pattern of the 1-bit loop, so it
-moves with anything that changes that pattern, the simulator's tolerance included (52.53
-dB at reltol = 1e-4 against 47.86 dB at the default on 9bd13ea, `make tone-tolerance`).
-The 2432-point record of `make tone-long` at tt read 58.30 dB on a8a0fc3, where the ideal
-loop reads 57.81 dB on the same input from zero states. The crossings of the ranges
-(`make crossings`, doc/corners.rst) ran each block's shortest bench and held every one of
-its rows but the bootstrap's stress margin.
+The `tone` bench judges one 1216-point record after 64 settling cycles against the limit.
+A coherent record of this 1-bit loop depends on its start state, so the bench prints the
+ideal loop's median and standard deviation over 50 start states on the same input beside
+its figure, and `loss_db`, the median less the transistor figure. At this length the
+ideal loop reads a median of 56.86 dB with a standard deviation of 3.49 dB, and the bench
+read 56.80 dB at tt (`signoff sim` on 969865d). The same bench with a 0.5 ns maximum step
+read 53.75 dB, which shows how far the bit pattern alone moves the figure. The
+2432-point record of `make tone-long` at tt read 58.30 dB on a8a0fc3. The crossings of the
+ranges (`make crossings`, doc/corners.rst) ran the eight rows of each block's shortest
+bench (both phase margins, bias start-up, bootstrap stress, quantizer decisions, the
+sequencer count, integrator 1's settling and D before the DAC) and held all of them but
+the bootstrap's stress margin. The rows of `modulator`, `stf`, `tone`, `pd` and the model
+did not run there.
 
 ![Layout of integrator 1](doc/integrator1_layout.png)
 
@@ -150,8 +156,8 @@ to a Metal4 trunk on the right.
 ![Spectrum of DOUT in the tone bench](doc/tone_spectrum.png)
 
 `doc/tone_spectrum.png` is written by `scripts/plot_tone.py` from the `tone.dat` of a
-`signoff sim signoff/kavnotch.toml tone --corner tt` run of the first cut, which read
-54.3 dB; it was not redrawn for this design.
+`signoff sim signoff/kavnotch.toml tone --corner tt` run of the first cut (608 points, 54.3
+dB with the estimator of that time); it was not redrawn for this design.
 
 ## Set-up
 
@@ -170,7 +176,7 @@ input common mode 50 mV above and below the references' common mode. `make cross
 each block's shortest bench at the crossings of the ranges (`corners/crossings.toml`,
 results in doc/corners.rst). `make tone-tolerance` runs `tone` at the default tolerance
 and at reltol = 1e-4. `make tone-long` runs `tone` at tt with a 2432-point record after
-128 settling cycles (`corners/tone_long.toml`), which `scripts/tone_compare.py` reads
+64 settling cycles (`corners/tone_long.toml`), which `scripts/tone_compare.py` reads
 against the model. `make flow` takes the sequencer through the OpenROAD flow into
 build/flow. `make datasheet-plots` redraws the datasheet's figures from named model and
 modulator runs.
