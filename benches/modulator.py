@@ -13,17 +13,20 @@ import sys
 from benches import blocks, modulator_post
 from kavnotch import model
 from kavnotch.bench import finish_ngspice, main, simulate, start_ngspice
-from kavnotch.measure import sinc2_value
+from kavnotch.measure import RecordError, sinc2_value
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SEED = 1
 COSIM = "cells/sequencer_cosim.spice"
+RTL_MODEL = "build/sequencer/sequencer.vvp"
 
 
 def deck(name, corner):
     """The bench's deck with the corner's header and netlist, and the project's paths made
     absolute. The co-simulated sequencer names its RTL model under $ROOT, which only signoff's
-    own decks expand, so a copy with the path filled in goes into the run folder."""
+    own decks expand, so a copy that names a link in the run folder goes there. ngspice
+    lowercases the model's path, and a clone under a folder with capitals left Icarus without
+    its model (CI run of de9b5b0), so the link's name is lowercase and relative."""
     with open(os.path.join(ROOT, "benches", name + ".sp")) as handle:
         lines = handle.read().splitlines()
     body = []
@@ -32,7 +35,12 @@ def deck(name, corner):
             path = line.split(None, 1)[1]
             if path == COSIM:
                 with open(os.path.join(ROOT, COSIM)) as handle:
-                    text = handle.read().replace("$ROOT", ROOT)
+                    text = handle.read().replace(f"$ROOT/{RTL_MODEL}", "sequencer.vvp")
+                if "$ROOT" in text:
+                    raise RecordError(f"{COSIM} names a project path other than {RTL_MODEL}")
+                link = os.path.join(corner.directory, "sequencer.vvp")
+                if not os.path.lexists(link):
+                    os.symlink(os.path.join(ROOT, RTL_MODEL), link)
                 path = os.path.join(corner.directory, os.path.basename(COSIM))
                 with open(path, "w") as handle:
                     handle.write(text)
