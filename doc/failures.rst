@@ -379,6 +379,15 @@ A 370-MOS run took 7.3 s a cycle
    at tt took 216 s of CPU with 0.5 ns and 162 s with 1 ns, with 14133 accepted time
    points and 89% of the time in device evaluation.
 
+The modulator's reset deck lost its RTL model in CI
+   The command bench filled ``$ROOT`` into the co-simulated sequencer's model path, and
+   ngspice lowercases that path. The clean clone of CI sat under a folder with capitals, so
+   Icarus could not open the model: RST never fell at three corners, and at ss_cold
+   ngspice waited on the co-simulation for 25 minutes until the process was ended (CI run
+   of de9b5b0). The deck now names a lowercase link in its run folder. ``signoff sim`` of
+   ``modulator`` at tt from a clone under a folder with capitals ran the reset deck on
+   that fix.
+
 The stf fit ran while the macro woke up
    The bench fitted cycles 4 to 16 after PD fell, while the bias settles 322 to 457 ns
    and the output common modes 0.46 to 0.97 us after release. Started at cycle 40 the
