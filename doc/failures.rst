@@ -366,7 +366,8 @@ The tone figure moved 4.7 dB with the tolerance
    A single record of this 1-bit loop spreads widely with its start state, so the
    bench now takes 1216 points, sums the noise over the 11 bins beside the tone's lobe
    and prints the ideal loop's median and spread over 50 start states on the same input.
-   On 969865d it read 56.80 dB at tt with a 1 ns maximum step and 53.75 dB with 0.5 ns,
+   It read 56.80 dB at tt with a 1 ns maximum step (``signoff sim`` on 969865d) and 53.75 dB
+   with 0.5 ns (``signoff sim`` on 9c7ff80),
    against an ideal median of 56.86 dB and a standard deviation of 3.49 dB. The long
    records of the review of the drawn landing (2432 points, xtrtol = 7 and KLU) read
    58.84 and 55.93 dB at tt at tone phases of 0 and 90 degrees and 54.42 dB at ss_cold,
@@ -376,7 +377,8 @@ The tone figure moved 4.7 dB with the tolerance
 A 370-MOS run took 7.3 s a cycle
    ngspice caps its internal step at the ``.tran`` step when no maximum step is given.
    The long benches use a 0.5 ns step, and ``tone`` 1 ns. A 128-cycle copy of ``tone``
-   at tt took 216 s of CPU with 0.5 ns and 162 s with 1 ns, with 14133 accepted time
+   at tt (``signoff sim`` with ``record=0`` on 9c7ff80) took 216 s of CPU with 0.5 ns and
+   162 s with 1 ns, with 14133 accepted time
    points and 89% of the time in device evaluation.
 
 The modulator's reset deck lost its RTL model in CI

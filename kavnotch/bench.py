@@ -60,7 +60,9 @@ def finish_ngspice(process, directory, name):
         raise RecordError(f"ngspice exited with {process.returncode}, see {name}.log")
     with open(os.path.join(directory, name + ".log")) as log:
         for line in log:
-            if "error" in line.lower() or "timestep too small" in line.lower():
+            # a co-simulated model that Icarus cannot open leaves only this line
+            lowered = line.lower()
+            if "error" in lowered or "timestep too small" in lowered or "unable to open" in lowered:
                 raise RecordError(f"ngspice reported: {line.strip()}")
     return usage.ru_utime
 

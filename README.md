@@ -134,8 +134,8 @@ A coherent record of this 1-bit loop depends on its start state, so the bench pr
 ideal loop's median and standard deviation over 50 start states on the same input beside
 its figure, and `loss_db`, the median less the transistor figure. At this length the
 ideal loop reads a median of 56.86 dB with a standard deviation of 3.49 dB, and the bench
-read 56.80 dB at tt (`signoff sim` on 969865d). The same bench with a 0.5 ns maximum step
-read 53.75 dB, which shows how far the bit pattern alone moves the figure. The
+read 56.80 dB at tt (`signoff sim` on 969865d, and the same in the clean-clone CI run of
+de9b5b0). The same bench with a 0.5 ns maximum step read 53.75 dB (`signoff sim` on 9c7ff80), which shows how far the bit pattern alone moves the figure. The
 2432-point record of `make tone-long` at tt read 58.30 dB on a8a0fc3. The crossings of the
 ranges (`make crossings`, doc/corners.rst) ran the eight rows of each block's shortest
 bench (both phase margins, bias start-up, bootstrap stress, quantizer decisions, the
