@@ -24,7 +24,7 @@ decision, both in full-scale units,
    y[n]    = k1 v1[n] + k2 v2[n] + b3 u[n],   d[n] = sign(y[n])
 
 with a1 = 0.2, c1 = 0.25, b2 = -0.1417 and k1 : k2 : b3 = 3.833 : 4.000 : 1.846. The NTF
-has both zeros at DC, an out-of-band gain of 1.5 and |D(1)| = 0.2. The input and the DAC
+has both zeros at DC, an out-of-band gain of 1.5 and \|D(1)\| = 0.2. The input and the DAC
 share one sampling capacitor in integrator 1, so the STF is 0 dB at DC whatever the
 capacitor ratios. The notch frequency depends only on the ratios k2 c1 a1 / b3, which are
 built from unit capacitors.
@@ -69,13 +69,15 @@ Pins
      - differential input, ±0.5 V full scale around 0.6 V, driven through 1 kOhm a side
    * - VREFP, VREFN
      - in
-     - references, 0.5 V differential around 0.6 V
+     - references, 0.5 V differential around 0.6 V, each driven through 50 Ohm with 100 pF
+       at the pin, as in every testbench
    * - CLK
      - in
      - 29.53125 MHz, high is phase 1
    * - PD
      - in
-     - power-down, asserted high, acts at once with or without a clock
+     - power-down, asserted high, acts at once with or without a clock. PD must be high
+       while VDD ramps up, because only PD clears the sequencer.
    * - DOUT
      - out
      - bit stream, registered on the rising edge of CLK
@@ -867,9 +869,11 @@ Sequencer
 ---------
 
 The sequencer is synthesised by Yosys to the kit's standard cells (418 MOS). PD clears
-every flop at once, so RST is high and VALID and DOUT are low without a clock. The
-release of PD passes two flops, then a 6-bit LFSR counts 48 cycles. RST falls at the 42nd
-rising edge of CLK after PD falls and VALID rises at the 50th.
+every flop at once, so RST is high and VALID and DOUT are low without a clock. A power-up
+with PD low leaves the flops in their power-up state, in which the LFSR can lock with RST
+high or VALID can start high. The release of PD passes two flops, then a 6-bit LFSR
+counts 48 cycles. RST falls at the 42nd rising edge of CLK after PD falls and VALID rises
+at the 50th.
 
 The ``logic`` bench runs a self-checking testbench on the RTL and on the Yosys netlist
 with the kit's cell models in Icarus. It asserts PD at several points of the cycle and

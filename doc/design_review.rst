@@ -319,3 +319,9 @@ repairs and belong to the next pass.
      - The README says that the crossings ran the eight rows of the shortest benches,
        L4 says which benches run at which trtol, and L9 points at D3.
      - reading
+   * - D9
+     - The documents set no condition on PD at power-up or on the reference source.
+     - low
+     - The pin tables require PD high while VDD ramps up and each reference driven through
+       50 Ohm with 100 pF at the pin.
+     - reading

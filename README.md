@@ -54,9 +54,9 @@ since reset now ends 8 cycles before VALID on a flop of its own.
 | pin | direction | function |
 |---|---|---|
 | VINP, VINN | in | differential input, ±0.5 V full scale around 0.6 V |
-| VREFP, VREFN | in | references, 0.5 V differential |
+| VREFP, VREFN | in | references, 0.5 V differential around 0.6 V, each driven through 50 Ohm with 100 pF at the pin, as in every testbench |
 | CLK | in | 29.53125 MHz, high is phase 1 |
-| PD | in | power-down, high asserted, acts at once |
+| PD | in | power-down, asserted high, acts at once with or without a clock. PD must be high while VDD ramps up, because only PD clears the sequencer. |
 | DOUT | out | bit stream, registered on the CLK rise |
 | VALID | out | high once the bias and both integrators have settled after PD release |
 | VDD, VSS | supply | 1.08 to 1.32 V |
